@@ -1,4 +1,4 @@
-.subckt pesca_keying iref en data tail_osc tail_drv hold_n damp vdd vss
+.subckt pesca_keying iref en data tail_osc tail_drv hold_n key damp vdd vss
 
 * key = en and data
 xnap1 key_n en vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ key_n drives 22 um of gate, and its delay adds to every fall
@@ -19,15 +19,15 @@ xholdn hold_n en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xholdp hold_n en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * diode branch switch, open while en is low
-xsrn iref en diode vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsrp iref en_n diode vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsrn iref en diode vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64  $ both halves have about 0.1 v of overdrive at slow, and 8 um starved the reference
+xsrp iref en_n diode vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * reference unit
 xref diode diode vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 0.12 v overdrive at 0.4 mA; l short to charge the gate line in 3 ns
 
 * gate line transmission gate and pull-down
-xtgn diode key gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgp diode key_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtgn diode key gate vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64  $ little overdrive at slow, where 4 um left the gate line 5 ns behind the diode
+xtgp diode key_n gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpd gate key_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * oscillator tail, 5 units
