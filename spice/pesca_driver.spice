@@ -1,14 +1,51 @@
-.subckt pesca_driver inp inn loopp loopn tail damp vdd vss
+.subckt pesca_driver inp inn loopp loopn tail key damp b2 b3 b4 b5 vdd vss
 
 * complementary branches
-xmn1 loopp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmn2 loopn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmp1 loopp inp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xmp2 loopn inn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xmn1 loopp gaten1 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmn2 loopn gaten2 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmp1 loopp gatep1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38  $ 1.2 ma at slow, and into triode where it would carry more
+xmp2 loopn gatep2 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+
+* gates coupled from the tank
+xcn1 inp gaten1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 4x the gate
+xcn2 inn gaten2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcp1 inp gatep1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcp2 inn gatep2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrn1 gaten1 nbias vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrn2 gaten2 nbias vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrp1 gatep1 pbias vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrp2 gatep2 pbias vss sky130_fd_pr__res_high_po w=0.69 l=8
+
+* The bias string conducts only while key is high. Otherwise both bias nodes
+* rise to vdd, so the pmos devices are off while damp holds the loop at vss.
+xra vdd nbias vss sky130_fd_pr__res_high_po w=0.69 l=0.8
+xrb nbias pbias vss sky130_fd_pr__res_high_po w=0.69 l=5.6
+xrc pbias bias_foot vss sky130_fd_pr__res_high_po w=0.69 l=1.4
+xmf bias_foot key vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * loop resonating capacitors
-xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ about 1.4 pf with the drains, resonates 5.6 nh at 2.45 ghz
-xcrn loopn vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
+xcrn loopn vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+
+* The bank's upper bits switch about 10 fF per code onto each loop terminal.
+* The code that calibration finds carries the MIM corner, so the loop's MIM
+* tracks the tank's and the loop stays centred on the carrier.
+xc5p loopp sw5p sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xc5n loopn sw5n sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xs5p sw5p b5 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=130.32 ps=146.61
+xs5n sw5n b5 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=130.32 ps=146.61
+xc4p loopp sw4p sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xc4n loopn sw4n sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xs4p sw4p b4 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xs4n sw4n b4 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xc3p loopp sw3p sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xc3n loopn sw3n sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xs3p sw3p b3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xs3n sw3n b3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xc2p loopp sw2p sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xc2n loopn sw2n sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xs2p sw2p b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xs2n sw2n b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * damping pull-downs
 xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ about 10 ohm, so the shorted loop decays in 0.2 ns
