@@ -6,16 +6,16 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 vbias vbias 0 {vdd}
 
-* enable low, data and bank code high
+* enable low and data high, with the code that the calibration logic leaves while disabled
 ven en_drive 0 0
 vdata data_drive 0 {vdd}
 vbusy busy_drive 0 0
-vc0 c0 0 {vdd}
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
-vc4 c4 0 {vdd}
-vc5 c5 0 {vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 0
 
 xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
 
