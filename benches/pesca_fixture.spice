@@ -2,8 +2,8 @@
 
 * bias block of the microcontroller, a pmos mirror on vdd
 ibias pbias vss 0.4m
-xbias_master pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=103.48 ps=116.39  $ 0.3 v of overdrive at slow, so the output keeps 0.4 ma down to 1.2 v of headroom
-xbias_out iref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=15.66 pd=103.48 ps=116.39
+xbias_master pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=29.58 pd=206.96 ps=220.87  $ long and wide, so the output holds 0.4 ma within a few percent down to 1.2 v at slow
+xbias_out iref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=29.58 pd=206.96 ps=220.87
 
 * digital pins from kit cells
 xen en_drive vss vss vdig vdig en sky130_fd_sc_hd__buf_2

@@ -1,0 +1,54 @@
+start-up of the gate bias networks from both rails
+.include ../spice/pesca_tx.spice
+.include pesca_fixture.spice
+
+.param code=32 rail=0
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+vbias vbias 0 {vdd}
+
+ven en_drive 0 {vdd}
+vdata data_drive 0 {vdd}
+vbusy busy_drive 0 0
+vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+
+* every bias node starts at one rail
+.ic v(xdut.xtx.xosc.bias)={rail*vdd} v(xdut.xtx.xdriver.nbias)={rail*vdd} v(xdut.xtx.xdriver.pbias)={rail*vdd}
+
+ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 1n 0 1.01n 800u 1.02n 0)
+
+.control
+set num_threads=1
+save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.xdriver.pbias
+tran 5p 30n 0 5p
+meas tran core_low avg v(xdut.xtx.xosc.bias) from=25n to=30n
+meas tran nbias_low avg v(xdut.xtx.xdriver.nbias) from=25n to=30n
+meas tran pbias_low avg v(xdut.xtx.xdriver.pbias) from=25n to=30n
+set low_plot = $curplot
+
+alterparam rail = 1
+reset
+save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.xdriver.pbias
+tran 5p 30n 0 5p
+meas tran core_high avg v(xdut.xtx.xosc.bias) from=25n to=30n
+meas tran nbias_high avg v(xdut.xtx.xdriver.nbias) from=25n to=30n
+meas tran pbias_high avg v(xdut.xtx.xdriver.pbias) from=25n to=30n
+
+let core_step = abs(core_high - {$low_plot}.core_low)
+let nbias_step = abs(nbias_high - {$low_plot}.nbias_low)
+let pbias_step = abs(pbias_high - {$low_plot}.pbias_low)
+let larger = (core_step + nbias_step + abs(core_step - nbias_step)) / 2
+let spread = 1e3 * (larger + pbias_step + abs(larger - pbias_step)) / 2
+echo "core_bias_v = $&core_high"
+echo "driver_nbias_v = $&nbias_high"
+echo "driver_pbias_v = $&pbias_high"
+echo "bias_spread_mv = $&spread"
+.endc
+.end
