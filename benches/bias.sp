@@ -20,26 +20,26 @@ vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
 
 * every bias node starts at one rail
-.ic v(xdut.xtx.xosc.bias)={rail*vdd} v(xdut.xtx.xdriver.nbias)={rail*vdd} v(xdut.xtx.xdriver.pbias)={rail*vdd}
+.ic v(xdut.xtx.xosc.bias)={rail*vdd} v(xdut.xtx.xdriver.nbias)={rail*vdd} v(xdut.xtx.bias_drv)={rail*vdd}
 
 ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 1n 0 1.01n 800u 1.02n 0)
 
 .control
 set num_threads=1
-save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.xdriver.pbias
+save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.bias_drv
 tran 5p 30n 0 5p
 meas tran core_low avg v(xdut.xtx.xosc.bias) from=25n to=30n
 meas tran nbias_low avg v(xdut.xtx.xdriver.nbias) from=25n to=30n
-meas tran pbias_low avg v(xdut.xtx.xdriver.pbias) from=25n to=30n
+meas tran pbias_low avg v(xdut.xtx.bias_drv) from=25n to=30n
 set low_plot = $curplot
 
 alterparam rail = 1
 reset
-save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.xdriver.pbias
+save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.bias_drv
 tran 5p 30n 0 5p
 meas tran core_high avg v(xdut.xtx.xosc.bias) from=25n to=30n
 meas tran nbias_high avg v(xdut.xtx.xdriver.nbias) from=25n to=30n
-meas tran pbias_high avg v(xdut.xtx.xdriver.pbias) from=25n to=30n
+meas tran pbias_high avg v(xdut.xtx.bias_drv) from=25n to=30n
 
 let core_step = abs(core_high - {$low_plot}.core_low)
 let nbias_step = abs(nbias_high - {$low_plot}.nbias_low)

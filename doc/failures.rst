@@ -52,8 +52,7 @@ the same stack four times as wide conducts 0.58 mA. Longer channels conduct less
 weak inversion, so the negative conductance at code 63 barely exceeds the tank's loss and the
 oscillation grows with a time constant of about 6 ns. Widening the pairs enough to restore the
 current would add an estimated 0.7 pF per side and pull the top of the band below the specification's
-2.5235 GHz. No fix is made yet. The rows that miss at slow stay listed as pending with their
-figures.
+2.5235 GHz. The fix is the AC-coupled NMOS pair of the next section.
 
 Start-up kick shorted by the hold switches
 ------------------------------------------
@@ -65,3 +64,57 @@ bench's window, where the carrier read 0.23 % low at code 32 against its settled
 frequency moves with the swing at slow. The tuning, noise and drift benches now place the kick at
 4 ns, and the trim bench at 8 ns with a check that the envelope is settled within 3 % over its
 measuring window. The keying bench keeps its kicks at the pin edges, as its rows define.
+
+Oscillator stack broken by an AC-coupled NMOS pair
+--------------------------------------------------
+
+The NMOS pair is now cross-coupled through two 17 x 17 um MIM capacitors, with its gates biased
+from a poly divider through poly resistors, and the PMOS pair stays DC cross-coupled so that it sets
+the tank common mode. The tail then sees the gate bias less the NMOS Vgs, and no longer the supply
+less both pairs. With the gate bias at 0.8 vdd, a settled operating point at slow and code 63 reads
+0.40 V on the oscillator's tail against a Vdsat of 0.087 V, and the tank starts in about 10 ns.
+
+Coupled gates pulled below their bias at enable
+-----------------------------------------------
+
+The first divider had a Thevenin resistance of about 3 kohm. At enable the tank common mode falls from
+vdd to about 0.75 V at slow and carries both coupled gates with it, and the gates pulled the bias
+node from 1.1 V down to 0.86 V. The tail sat at 0.07 to 0.2 V for the next 20 ns, the 10 mV
+imbalance was gone, and code 63 reached 90 % only 33 ns after the edge. The divider is now about
+0.7 kohm with a 30 x 30 um MIM on the bias node, and the coupled gates are held at vdd while key is
+low, so they land near their bias when the tank falls.
+
+Gate line behind the reference at slow
+--------------------------------------
+
+The mirror's gate line reached the diode's voltage 5 ns after the diode itself at slow, because the
+4 um NMOS of the transmission gate passes 0.77 V with about 0.1 V of overdrive at ss, 1.62 V, 0 C.
+Its NMOS is now 24 um and its PMOS 16 um, and the gate line settles within 3 ns of the edge.
+
+Reference current short at slow
+-------------------------------
+
+At slow the reference device carried 0.25 mA instead of 0.4 mA, so both tails ran at about 60 % of
+their budget. Two parts of the reference path had too little headroom. The diode branch switch
+(8 um devices, each with about 0.1 V of overdrive at slow) dropped 0.5 V, and the bench's PMOS
+bias source (16 um, 1 um) needed 1.9 V of Vsg for 0.4 mA. The switch devices are now 24 um and
+32 um, and the bench's source 192 um by 1 um. The reference reads 0.39 mA at slow, and the
+oscillator's tail averages 1.67 mA while oscillating at slow, 1.89 mA at tt and 2.14 mA at fast.
+
+Driver starved by its DC-coupled gates
+--------------------------------------
+
+With its gates on the tank, the driver's 40 um PMOS carried 0.07 mA per branch at slow against a
+2 mA tail, so the tail sat in deep triode at 10 mV and the driver worked as a weak current source.
+Both the NMOS and the PMOS gates are now coupled from the tank through MIM and biased from a poly
+string that conducts only while key is high (NMOS gates at about 0.85 vdd, PMOS gates at about
+0.25 vdd). At slow the PMOS devices sit at the edge of triode with 0.14 V across them, which sets
+the loop's common mode at about 1.47 V, and the driver's tail sits at 0.37 V.
+
+Loop current lost to the key delay in every off bit
+---------------------------------------------------
+
+After the driver change, the on/off ratio at slow fell to 30.4 dB. The loop current kept its full
+12 mA for about 0.5 ns after each data fall, while the edge passed through the nand gate and two
+inverters to damp, and over a 500 ns bit that alone gives about -30 dB. Damp is now the nand output
+itself, sized to drive the two pull-downs, and key comes one inverter after it.

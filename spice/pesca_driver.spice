@@ -1,4 +1,4 @@
-.subckt pesca_driver inp inn loopp loopn tail key damp b2 b3 b4 b5 vdd vss
+.subckt pesca_driver inp inn loopp loopn tail bias key damp b2 b3 b4 b5 vdd vss
 
 * complementary branches
 xmn1 loopp gaten1 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
@@ -13,14 +13,18 @@ xcp1 inp gatep1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcp2 inn gatep2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrn1 gaten1 nbias vss sky130_fd_pr__res_high_po w=0.69 l=8
 xrn2 gaten2 nbias vss sky130_fd_pr__res_high_po w=0.69 l=8
-xrp1 gatep1 pbias vss sky130_fd_pr__res_high_po w=0.69 l=8
-xrp2 gatep2 pbias vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrp1 gatep1 bias vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrp2 gatep2 bias vss sky130_fd_pr__res_high_po w=0.69 l=8
 
-* The bias string conducts only while key is high. Otherwise both bias nodes
-* rise to vdd, so the pmos devices are off while damp holds the loop at vss.
+* gate bias while keyed
+* The pmos gates mirror a diode fed by one reference unit, so each branch's
+* pmos can carry about 1.6 times its half of the tail at every corner and sits
+* at the edge of triode, where a fixed bias put it in deep triode at fast and
+* shunted the loop with about 60 ohm.
+xpd bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xph bias key vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ pmos gates to vdd while key is low
 xra vdd nbias vss sky130_fd_pr__res_high_po w=0.69 l=0.8
-xrb nbias pbias vss sky130_fd_pr__res_high_po w=0.69 l=5.6
-xrc pbias bias_foot vss sky130_fd_pr__res_high_po w=0.69 l=1.4
+xrb nbias bias_foot vss sky130_fd_pr__res_high_po w=0.69 l=9.2
 xmf bias_foot key vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * loop resonating capacitors

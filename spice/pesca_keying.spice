@@ -1,16 +1,14 @@
-.subckt pesca_keying iref en data tail_osc tail_drv hold_n key damp vdd vss
+.subckt pesca_keying iref en data tail_osc tail_drv bias_drv hold_n key damp vdd vss
 
-* key = en and data
-xnap1 key_n en vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ key_n drives 22 um of gate, and its delay adds to every fall
-xnap2 key_n data vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnan1 key_n en nand_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnan2 nand_mid data vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xkeyn key key_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xkeyp key key_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-
-* damp = not key
-xdampn damp key vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ drives two 48 um pull-down gates
-xdampp damp key vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* damp = not key, straight from the gate
+* Every off bit starts with full loop current until damp rises, so damp is the
+* nand output itself and key comes one inverter later.
+xnap1 damp en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ drives 96 um of pull-down gates
+xnap2 damp data vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xnan1 damp en nand_mid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xnan2 nand_mid data vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xkeyn key damp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xkeyp key damp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ narrow, it leaks while disabled
 
 * hold_n = en
 xenn en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,8 +25,8 @@ xref diode diode vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.1
 
 * gate line transmission gate and pull-down
 xtgn diode key gate vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64  $ little overdrive at slow, where 4 um left the gate line 5 ns behind the diode
-xtgp diode key_n gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpd gate key_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgp diode damp gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xpd gate damp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * oscillator tail, 5 units
 xto1 tail_osc gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
@@ -43,6 +41,9 @@ xtd2 tail_drv gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8
 xtd3 tail_drv gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xtd4 tail_drv gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xtd5 tail_drv gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+
+* driver pmos reference, 1 unit
+xtb bias_drv gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * wire load estimate
 cwg gate vss 20f
