@@ -4,15 +4,29 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
 
-.PHONY: all rtl check signoff test sim clean
+.PHONY: all rtl layout layout-core plots check signoff test sim clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/pesca_cal_cosim.vvp
 
 build/rtl/pesca_cal_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: layout-core
+
+layout-core: build/gds/pesca_osc_core.gds
+
+# magic exits 0 after a script error, so the log is read and the GDS must be new
+build/gds/pesca_osc_core.gds: layout/pesca_osc_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/gds/pesca_osc_core.log 2>&1
+	! grep -i "error" build/gds/pesca_osc_core.log
+	test -s $@
 
 check:
 	tclsh tests/run.tcl
