@@ -27,11 +27,4 @@ xmg2 gate2 key vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * hold switches
 xmh1 outp hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmh2 outn hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* wire load estimate
-cwp outp vss 10f
-cwn outn vss 10f
-cwt tail vss 5f
-cwg1 gate1 vss 5f
-cwg2 gate2 vss 5f
 .ends pesca_osc_core
