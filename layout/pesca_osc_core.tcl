@@ -23,7 +23,7 @@ set hold_l 0.15
 set hold_nf 2
 
 # strap widths
-set strap 4.0
+set strap 5.0
 set rail 2.0
 
 # drawing helpers, in um on the 5 nm grid
@@ -84,6 +84,13 @@ proc mos {type fw l nf x y} {
         rect poly [expr {[finger $device $i] - $l / 2}] [expr {$top + 0.10}] \
             [expr {[finger $device [expr {$i + 1}]] + 0.165}] [expr {$top + 0.27}]
     }
+
+    # the unused bottom contacts are lengthened to the least metal1 area
+    set bottom [expr {$y - $fw / 2 - $head}]
+    for {set i 0} {$i < $nf} {incr i [expr {$nf > 1 ? 2 : 1}]} {
+        set xf [finger $device $i]
+        rect metal1 [expr {$xf - 0.145}] [expr {$bottom - 0.4}] [expr {$xf + 0.145}] [expr {$bottom - 0.05}]
+    }
     return $device
 }
 
@@ -107,8 +114,8 @@ proc top_of {device} {
 
 # one of n equal bands across the fingers, counted from the bottom
 proc band_y {device n k} {
-    set h [expr {([dict get $device fw] - 0.2 - 0.3 * ($n - 1)) / $n}]
-    set y0 [expr {[dict get $device y] - [dict get $device fw] / 2 + 0.1 + $k * ($h + 0.3)}]
+    set h [expr {([dict get $device fw] - 0.2 - 0.4 * ($n - 1)) / $n}]
+    set y0 [expr {[dict get $device y] - [dict get $device fw] / 2 + 0.1 + $k * ($h + 0.4)}]
     return [list $y0 [expr {$y0 + $h}]]
 }
 
@@ -201,7 +208,7 @@ foreach name {pmos nmos} {
 # pmos: vdd, outp and outn bands from the top, gate tracks above the ring
 set left_ring [ring_x $pmos -1]
 set right_ring [ring_x $pmos 1]
-band $pmos [band_y $pmos 3 2] [expr {$left_ring - 0.2}] [expr {$right_ring + 0.2}] [concat [dict get $pmos source] 1 [expr {[dict get $pmos nf] - 1}]]
+band $pmos [band_y $pmos 3 2] [expr {$left_ring - 0.2}] [expr {$right_ring + 0.2}] [dict get $pmos source]
 foreach side {-1 1} {
     via via1 [expr {[ring_x $pmos $side] - 0.13}] [expr {[lindex [band_y $pmos 3 2] 0] + 0.05}] \
         [expr {[ring_x $pmos $side] + 0.13}] [expr {[lindex [band_y $pmos 3 2] 1] - 0.05}]
@@ -214,7 +221,7 @@ band $pmos [track_above $pmos 0] [expr {[finger $pmos [lindex [dict get $pmos a]
 band $pmos [track_above $pmos 1] [expr {-$strap_via}] [expr {[finger $pmos [lindex [dict get $pmos b] end]] + 0.3}] {}
 
 # nmos: tail, outp and outn bands from the bottom, gate1 and gate2 tracks above the ring
-band $nmos [band_y $nmos 3 0] [expr {[stripe $nmos 0] - 0.2}] [expr {[stripe $nmos [dict get $nmos nf]] + 0.2}] [concat [dict get $nmos source] 1 [expr {[dict get $nmos nf] - 1}]]
+band $nmos [band_y $nmos 3 0] [expr {[stripe $nmos 0] - 0.2}] [expr {[stripe $nmos [dict get $nmos nf]] + 0.2}] [dict get $nmos source]
 band $nmos [band_y $nmos 3 1] [expr {-$strap_via}] [stripe $nmos [lindex [dict get $nmos a] end]] [dict get $nmos a]
 band $nmos [band_y $nmos 3 2] [stripe $nmos [lindex [dict get $nmos b] 0]] $strap_via [dict get $nmos b]
 foreach j [dict get $nmos a] {gate_stub $nmos $j [track_above $nmos 0]}
@@ -226,8 +233,13 @@ set couple_y [expr {([lindex [track_above $nmos 0] 0] + [lindex [track_above $nm
 set couple_x [expr {$strap_out - 1.0 + $couple_w / 2.0 + 0.535}]
 set cc1 [place $couple $couple_x $couple_y]
 set cc2 [place $couple [expr {-$couple_x}] $couple_y h]
-band $nmos [track_above $nmos 0] [expr {[finger $nmos [lindex [dict get $nmos a] 0]] - 0.3}] [expr {[lindex $cc1 0] + 1.0}] {}
-band $nmos [track_above $nmos 1] [expr {[lindex $cc2 2] - 1.0}] [expr {[finger $nmos [lindex [dict get $nmos b] end]] + 0.3}] {}
+# the gate tracks reach the bottom plates in metal3 alone, as via2 must keep off the MIM
+set track [track_above $nmos 0]
+band $nmos $track [expr {[finger $nmos [lindex [dict get $nmos a] 0]] - 0.3}] [expr {$strap_in + 1.0}] {}
+rect metal3 $strap_in [lindex $track 0] [expr {[lindex $cc1 0] + 1.0}] [lindex $track 1]
+set track [track_above $nmos 1]
+band $nmos $track [expr {-$strap_in - 1.0}] [expr {[finger $nmos [lindex [dict get $nmos b] end]] + 0.3}] {}
+rect metal3 [expr {[lindex $cc2 2] - 1.0}] [lindex $track 0] [expr {-$strap_in}] [lindex $track 1]
 set plate_strip [expr {$couple_x + $couple_w / 2.0 + 0.67}]
 
 # vdd rail above the pmos gate tracks, tied to the pmos ring
@@ -341,12 +353,13 @@ stack metal2 metal4 -3.0 $bias_y
 rect metal4 -3.5 $decap_y -2.5 [expr {$bias_y + 0.3}]
 
 # vss rail under everything, tied to the nmos rings
-set vss_y1 [expr {[lindex $cdec 1] + 0.3}]
+set vss_y1 [expr {[lindex $cdec 1] + 0.1}]
 set vss_y0 [expr {$vss_y1 - $rail}]
 rect metal1 [expr {-$edge}] $vss_y0 $edge $vss_y1
 rect metal2 [expr {-$edge}] $vss_y0 $edge $vss_y1
+rect metal3 [expr {-$edge}] $vss_y0 $edge $vss_y1
 via via1 [expr {-$edge + 0.05}] [expr {$vss_y0 + 0.05}] [expr {$edge - 0.05}] [expr {$vss_y0 + 0.75}]
-via via2 [expr {-$edge + 0.05}] [expr {$vss_y0 + 1.05}] [expr {$edge - 0.05}] [expr {$vss_y1 - 0.05}]
+via via2 [expr {-$edge + 0.05}] [expr {$vss_y0 + 1.05}] [expr {$edge - 0.05}] [expr {$vss_y1 - 0.3}]
 foreach device [list $nmos $foot] {
     foreach side {-1 1} {
         set xr [ring_x $device $side]
