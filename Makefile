@@ -28,6 +28,10 @@ build/gds/pesca_osc_core.gds: layout/pesca_osc_core.tcl
 	! grep -i "error" build/gds/pesca_osc_core.log
 	test -s $@
 
+# Magic's own plot draws only contacts without a display, so KLayout draws the picture
+plots: build/gds/pesca_osc_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/pesca_osc_core.png
+
 check:
 	tclsh tests/run.tcl
 
