@@ -52,8 +52,8 @@ xs2p sw2p b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd
 xs2n sw2n b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * damping pull-downs
-xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ about 10 ohm, so the shorted loop decays in 0.2 ns
-xmd2 loopn damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64  $ about 20 ohm, near critical damping of the loop with its capacitors; a harder short lets the loop current circulate for l/r
+xmd2 loopn damp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64
 
 * wire load estimate
 cwp loopp vss 15f
