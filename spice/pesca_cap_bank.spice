@@ -7,7 +7,7 @@ xmcn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 
 * bit 0, 1 unit
 xcp0_0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn0_0 sn0 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn0_0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms0 sp0 g0 sn0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ unshared diffusions in every bit, so each unit carries the same junction
 xrp0 sp0 bn0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ 25 kohm on every bit; a longer body's substrate capacitance shrinks the small bits
 xrn0 sn0 bn0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -19,8 +19,8 @@ xib0p g0 bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * bit 1, 2 units
 xcp1_0 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn1_0 sn1 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn1_1 sn1 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn1_0 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn1_1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms1 sp1 g1 sn1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one finger, the kit's two-finger bin fails its parameter check at ff
 xrp1 sp1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn1 sn1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -34,10 +34,10 @@ xcp2_0 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_1 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp2_3 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_0 sn2 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_1 sn2 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_2 sn2 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_3 sn2 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn2_0 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn2_1 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn2_2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn2_3 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms2 sp2 g2 sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 xrp2 sp2 bn2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn2 sn2 bn2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -55,14 +55,14 @@ xcp3_4 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp3_5 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp3_6 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp3_7 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_0 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_1 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_2 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_3 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_4 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_5 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_6 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn3_7 sn3 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_0 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_1 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_2 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_3 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_4 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_5 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_6 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn3_7 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms3 sp3 g3 sn3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 xrp3 sp3 bn3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn3 sn3 bn3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -88,22 +88,22 @@ xcp4_12 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp4_13 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp4_14 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp4_15 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_0 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_1 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_2 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_3 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_4 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_5 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_6 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_7 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_8 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_9 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_10 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_11 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_12 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_13 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_14 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn4_15 sn4 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_0 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_1 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_2 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_3 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_4 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_5 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_6 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_7 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_8 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_9 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_10 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_11 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_12 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_13 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_14 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn4_15 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms4 sp4 g4 sn4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
 xrp4 sp4 bn4 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn4 sn4 bn4 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -145,38 +145,38 @@ xcp5_28 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp5_29 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp5_30 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp5_31 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_0 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_1 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_2 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_3 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_4 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_5 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_6 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_7 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_8 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_9 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_10 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_11 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_12 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_13 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_14 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_15 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_16 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_17 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_18 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_19 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_20 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_21 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_22 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_23 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_24 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_25 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_26 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_27 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_28 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_29 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_30 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_31 sn5 outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_0 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_1 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_2 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_3 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_4 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_5 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_6 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_7 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_8 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_9 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_10 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_11 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_12 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_13 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_14 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_15 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_16 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_17 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_18 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_19 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_20 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_21 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_22 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_23 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_24 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_25 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_26 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_27 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_28 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_29 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_30 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcn5_31 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms5 sp5 g5 sn5 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56
 xrp5 sp5 bn5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn5 sn5 bn5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
