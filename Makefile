@@ -3,16 +3,26 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl check signoff test sim clean
+.PHONY: all rtl layout plots check signoff test sim clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/pesca_cal_cosim.vvp
 
 build/rtl/pesca_cal_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+layout: build/gds/pesca_cap_bank.gds
+
+build/gds/pesca_cap_bank.gds: layout/pesca_cap_bank.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/gds/pesca_cap_bank.log 2>&1 || { cat build/gds/pesca_cap_bank.log; exit 1; }
+	test -s $@
 
 check:
 	tclsh tests/run.tcl

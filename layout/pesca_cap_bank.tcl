@@ -1,0 +1,370 @@
+# fixed centring capacitance, kept equal to xcf, xmcp and xmcn of spice/pesca_cap_bank.spice
+set fixed_mim 11.2
+set fixed_mos 4
+
+set pitch_x 5.6
+set pitch_y 3.6
+set axis [expr {8.5 * $pitch_x}]
+
+# unit bit of each array place of one half, from the axis outward (column) and from the bottom (row);
+# -1 is an inner dummy shorted to the tank
+set plan {
+    {0 1 2 3 3 2 1 -1}
+    {3 2 3 3 3 3 2 3}
+    {4 4 4 4 4 4 4 4}
+    {4 4 4 4 4 4 4 4}
+    {5 5 5 5 5 5 5 5}
+    {5 5 5 5 5 5 5 5}
+    {5 5 5 5 5 5 5 5}
+    {5 5 5 5 5 5 5 5}
+}
+
+# switch slices from left to right; fingers, finger width and driver widths (n a, p a, n b, p b)
+set slices {
+    5 {32 3 1 2 4 8}
+    1 {1 6 1 2 1 2}
+    0 {1 3 1 2 1 2}
+    2 {4 3 1 2 1 2}
+    3 {8 3 1 2 2 4}
+    4 {16 3 1 2 2 4}
+}
+
+drc off
+load pesca_cap_bank -silent
+snap internal
+
+proc at {x1 y1 x2 y2} {
+    box values [expr {round(200 * min($x1, $x2))}] [expr {round(200 * min($y1, $y2))}] \
+        [expr {round(200 * max($x1, $x2))}] [expr {round(200 * max($y1, $y2))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# kit via of minimum size centred on x y
+proc via {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16 via4 0.59} $kind]
+    at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+
+# vias from metal low to metal high: via1 and via3 at x, via2 and via4 at x + step
+proc stack {x y low high {step 1.0}} {
+    set other [expr {$x + $step}]
+    for {set level $low} {$level < $high} {incr level} {
+        set here [expr {$level % 2 ? $x : $other}]
+        via via$level $here $y
+        if {$level > $low} {
+            set half [expr {$level == 4 ? 0.6 : 0.2}]
+            rect m$level $x [expr {$y - $half}] $other [expr {$y + $half}]
+        }
+    }
+    if {$high == 5} {
+        rect m4 [expr {$other - 0.6}] [expr {$y - 0.6}] [expr {$other + 0.6}] [expr {$y + 0.6}]
+    }
+}
+
+proc gen {device parameters} {
+    box values 0 0 0 0
+    set instance [magic::gencell_create $device sky130 $parameters]
+    set cell [instance list celldef $instance]
+    select cell $instance
+    delete
+    select clear
+    return $cell
+}
+
+proc place {cell x y {orient ""}} {
+    box values 0 0 0 0
+    getcell $cell {*}$orient child 0 0 parent [expr {round(200 * $x)}] [expr {round(200 * $y)}]
+}
+
+# tap row: contact strip between x1 and x2 at y, metal1 at both ends
+proc tap {kind x1 x2 y} {
+    set contact [dict get {p psc n nsc} $kind]
+    set diffusion [dict get {p psd n nsd} $kind]
+    rect $contact [expr {$x1 + 0.6}] [expr {$y - 0.085}] [expr {$x2 - 0.6}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.52}] [expr {$y - 0.085}] [expr {$x2 - 0.52}] [expr {$y + 0.085}]
+    rect $diffusion [expr {$x1 + 0.48}] [expr {$y - 0.085}] [expr {$x2 - 0.48}] [expr {$y + 0.085}]
+    foreach end [list $x1 [expr {$x2 - 0.6}]] {
+        rect li $end [expr {$y - 0.085}] [expr {$end + 0.6}] [expr {$y + 0.085}]
+        via mcon [expr {$end + 0.3}] $y
+    }
+}
+
+proc label_port {name layer x y} {
+    at $x $y $x $y
+    label $name center $layer
+}
+
+# device cells
+set unit_cell [gen sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}]
+set fixed_cell [gen sky130_fd_pr__cap_mim_m3_1 [list w $fixed_mim l $fixed_mim]]
+set mos_cap_cell [gen sky130_fd_pr__nfet_01v8 [list w $fixed_mos l 1 nf 1 guard 0 topc 0]]
+set resistor_cell [gen sky130_fd_pr__res_high_po_0p35 {w 0.35 l 27.3 guard 0}]
+foreach width {3 6} {
+    set switch_cell($width) [gen sky130_fd_pr__nfet_01v8 [list w $width l 0.15 nf 1 guard 0 topc 0]]
+}
+foreach width {1 2 4} {
+    set nmos_cell($width) [gen sky130_fd_pr__nfet_01v8 [list w $width l 0.15 nf 1 guard 0 botc 0]]
+}
+foreach width {2 4 8} {
+    set pmos_cell($width) [gen sky130_fd_pr__pfet_01v8 [list w $width l 0.15 nf 1 guard 0 topc 0]]
+}
+
+# unit array: capm centres on the pitch grid, the bottom plate contact on the outer side of each half
+proc unit {column row} {
+    global unit_cell pitch_x pitch_y
+    set x [expr {$column * $pitch_x}]
+    set y [expr {$row * $pitch_y}]
+    if {$column <= 8} {
+        place $unit_cell [expr {$x - 0.73}] $y h
+    } else {
+        place $unit_cell [expr {$x + 0.73}] $y
+    }
+}
+for {set column 0} {$column < 18} {incr column} {
+    for {set row 0} {$row < 10} {incr row} {
+        unit $column $row
+    }
+}
+
+# dummy ring, plates shorted on metal4 and tied to vss
+set ring_left [expr {-2.66 - 2.5}]
+set ring_right [expr {2 * $axis - $ring_left}]
+foreach row {0 9} {
+    set y [expr {$row * $pitch_y}]
+    rect m4 $ring_left [expr {$y - 0.805}] $ring_right [expr {$y + 0.805}]
+}
+foreach column {0 17} {
+    set x [expr {$column * $pitch_x}]
+    set side [expr {$column ? 1 : -1}]
+    rect m4 [expr {$x - 0.805}] 0 [expr {$x + 0.805}] [expr {9 * $pitch_y}]
+    for {set row 1} {$row < 9} {incr row} {
+        set y [expr {$row * $pitch_y}]
+        rect m4 $x [expr {$y - 0.805}] [expr {$x + $side * 2.64}] [expr {$y + 0.805}]
+    }
+}
+
+# bus rows under the array: bus j carries sp or sn of one bit
+set bus_order {sp5 sn5 sp4 sn4 sp3 sn3 sp2 sn2 sp1 sn1 sp0 sn0}
+proc bus_y {net} {
+    global bus_order
+    return [expr {-6.0 - 0.9 * [lsearch $bus_order $net]}]
+}
+foreach net $bus_order {
+    set bus_low($net) 1e9
+    set bus_high($net) -1e9
+}
+proc bus_reach {net x} {
+    global bus_low bus_high
+    set bus_low($net) [expr {min($bus_low($net), $x)}]
+    set bus_high($net) [expr {max($bus_high($net), $x)}]
+}
+
+# top plates of each column on metal4, raised to metal5 at the top row; bottom plates by metal2 tracks
+# in the channel beside the contact, or on the axis side for the centre column
+set track_offset {1.45 1.95 2.95}
+set landing_offset {1.0 -1.0 -1.0}
+for {set column 1} {$column < 17} {incr column} {
+    set x [expr {$column * $pitch_x}]
+    set outward [expr {$column <= 8 ? -1 : 1}]
+    set half [expr {$column <= 8 ? "p" : "n"}]
+    set from_axis [expr {$column <= 8 ? 8 - $column : $column - 9}]
+    rect m4 [expr {$x - 0.805}] [expr {$pitch_y - 0.805}] [expr {$x + 0.805}] [expr {8 * $pitch_y + 2.39}]
+    via via4 $x [expr {8 * $pitch_y + 1.8}]
+    rect m5 [expr {$x - 0.8}] [expr {8 * $pitch_y + 1.0}] [expr {$x + 0.8}] 37.6
+
+    set bits [lindex $plan $from_axis]
+    set groups {}
+    for {set row 7} {$row >= 0} {incr row -1} {
+        set bit [lindex $bits $row]
+        set y [expr {($row + 1) * $pitch_y}]
+        if {$bit < 0} {
+            rect m4 $x [expr {$y - 0.805}] [expr {$x + $outward * 2.64}] [expr {$y + 0.805}]
+            continue
+        }
+        if {![dict exists $groups $bit]} {
+            dict set groups $bit $row
+        }
+        set index [lsearch [dict keys $groups] $bit]
+        if {$from_axis == 0 && $bit == 0} {
+            set track [expr {$x - $outward * 1.45}]
+            set landing [expr {$x - $outward * 0.45}]
+            set index 0
+        } else {
+            set track [expr {$x + $outward * [lindex $track_offset $index]}]
+            set landing [expr {$track - $outward * [lindex $landing_offset $index]}]
+        }
+        set tab_end [expr {$track + ($track > $x ? 0.24 : -0.24)}]
+        rect m3 [expr {$x + ($track > $x ? 1.0 : -1.0)}] [expr {$y - 0.2}] $tab_end [expr {$y + 0.2}]
+        via via2 $track $y
+        set conversion [expr {-3.2 - 0.9 * $index}]
+        if {[dict get $groups $bit] == $row} {
+            rect m2 [expr {$track - 0.15}] [expr {$conversion}] [expr {$track + 0.15}] $y
+            stack $landing $conversion 2 4 [expr {$track - $landing}]
+            set bus [bus_y s$half$bit]
+            rect m4 [expr {$landing - 0.2}] $bus [expr {$landing + 0.2}] $conversion
+            via via3 $landing $bus
+            bus_reach s$half$bit $landing
+        }
+    }
+}
+
+# tank bars on metal5
+set bar_left [expr {-2.66 + 0.2}]
+rect m5 $bar_left 36.0 [expr {$axis - 1.6}] 37.6
+rect m5 [expr {$axis + 1.6}] 36.0 [expr {2 * $axis - $bar_left}] 37.6
+label_port outp m5 [expr {$axis - 10}] 36.8
+label_port outn m5 [expr {$axis + 10}] 36.8
+
+# fixed MIM above the array: top plate on outp, bottom plate on outn
+set fixed_y [expr {38.7 + $fixed_mim / 2}]
+place $fixed_cell [expr {$axis + 0.73}] $fixed_y
+set plate_edge [expr {$fixed_mim / 2 - 0.2}]
+rect m4 [expr {$axis - $plate_edge - 2.2}] 38.9 [expr {$axis - $plate_edge + 0.2}] 40.5
+via via4 [expr {$axis - $plate_edge - 1.4}] 39.7
+rect m5 [expr {$axis - $plate_edge - 2.2}] 36.0 [expr {$axis - 2.0}] 40.5
+set pad_x [expr {$axis + $fixed_mim / 2 + 1.16}]
+rect m4 $pad_x [expr {$fixed_y - $fixed_mim / 2}] [expr {$pad_x + 1.8}] [expr {$fixed_y - $fixed_mim / 2 + 1.8}]
+via via4 [expr {$pad_x + 0.9}] [expr {$fixed_y - $fixed_mim / 2 + 0.9}]
+rect m5 [expr {$pad_x + 0.1}] 36.0 [expr {$pad_x + 1.7}] [expr {$fixed_y - $fixed_mim / 2 + 1.7}]
+
+# vss spines at both sides, from the driver rail to the top, tied to the ring
+set spine_left [expr {$ring_left + 0.2}]
+set spine_right [expr {2 * $axis - $spine_left}]
+set top_y [expr {39.5 + $fixed_mos + 1.0}]
+set rail_vss -75.0
+foreach spine [list $spine_left $spine_right] side {1 -1} {
+    rect m1 [expr {$spine - 0.3}] [expr {$rail_vss - 0.3}] [expr {$spine + 0.3}] $top_y
+    stack $spine 0 1 4 [expr {$side * 1.0}]
+}
+
+# MOS capacitors at the top corners: gate on the tank bar, channel and body on vss
+foreach spine [list $spine_left $spine_right] side {1 -1} {
+    set x [expr {$spine + $side * 2.5}]
+    set bottom 39.5
+    place $mos_cap_cell $x [expr {$bottom + $fixed_mos / 2 - 0.155}]
+    rect m1 [expr {$x - 0.48}] 36.8 [expr {$x + 0.48}] [expr {$bottom - 0.16}]
+    stack $x 36.8 1 5 [expr {$side * 1.2}]
+    set top [expr {$bottom + $fixed_mos}]
+    rect m1 [expr {$x - 0.76}] $top [expr {$x + 0.76}] [expr {$top + 0.4}]
+    rect m1 [expr {$x - 0.76}] [expr {$bottom + 0.3}] [expr {$x - 0.53}] [expr {$top + 0.4}]
+    rect m1 [expr {$x + 0.53}] [expr {$bottom + 0.3}] [expr {$x + 0.76}] [expr {$top + 0.4}]
+    rect m1 $spine [expr {$top + 0.4}] $x [expr {$top + 1.0}]
+    set tap_x [expr {$spine + $side * 1.0}]
+    at [expr {$tap_x - 0.085}] $bottom [expr {$tap_x + 0.085}] $top
+    sky130::subconn_draw
+    rect li [expr {$tap_x - 0.085}] $top [expr {$tap_x + 0.085}] [expr {$top + 0.7}]
+    rect li [expr {min($tap_x, $spine)}] [expr {$top + 0.53}] [expr {max($tap_x, $spine)}] [expr {$top + 0.7}]
+    via mcon $spine [expr {$top + 0.6}]
+}
+
+# switch slices under the buses: rp, fingers, gate stack, rn, and the two-inverter driver below
+set finger_top -18.0
+set gate_low -24.4
+set resistor_y -41.0
+set sense_y -26.3
+set bias_y -55.6
+set rail_vdd -57.9
+set pmos_bottom -68.5
+set nmos_top -69.7
+set slice_width 0
+dict for {bit slice} $slices {
+    lassign $slice fingers width
+    set slice_width [expr {$slice_width + $fingers - 1 + 6.5}]
+}
+set left [expr {$axis - 44.0}]
+set slices_left $left
+dict for {bit slice} $slices {
+    lassign $slice fingers width n_a p_a n_b p_b
+    set first [expr {$left + 2.5}]
+    set last [expr {$first + $fingers - 1}]
+    set pad [expr {$finger_top - $width - 0.275}]
+
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set x [expr {$first + $finger}]
+        place $switch_cell($width) $x [expr {$finger_top - $width / 2.0 - 0.155}]
+    }
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$first - 0.5 + $k}]
+        set net [expr {$k % 2 ? "sn$bit" : "sp$bit"}]
+        rect m1 [expr {$x - 0.395}] [expr {$finger_top - $width}] [expr {$x + 0.395}] $finger_top
+        via via1 $x [expr {$finger_top - 0.4}]
+        rect m2 [expr {$x - 0.15}] [expr {$finger_top - 0.4}] [expr {$x + 0.15}] [bus_y $net]
+        via via2 $x [bus_y $net]
+        bus_reach $net $x
+    }
+    rect m1 [expr {$first - 0.145}] [expr {$pad - 0.115}] [expr {$last + 1.65}] [expr {$pad + 0.115}]
+    set gate_x [expr {$last + 1.5}]
+    stack $gate_x $pad 1 3
+
+    # bias resistors hang from the outer sp riser and the outer sn riser
+    set rp_x [expr {$first - 2.0}]
+    set rn_x [expr {$last + 3.5}]
+    set sp_x [expr {$first - 0.5}]
+    set sn_x [expr {$fingers % 2 ? $last + 0.5 : $last - 0.5}]
+    place $resistor_cell $rp_x $resistor_y
+    place $resistor_cell $rn_x $resistor_y
+    foreach riser [list $sp_x $sn_x] resistor [list $rp_x $rn_x] {
+        rect m2 [expr {$riser - 0.15}] $sense_y [expr {$riser + 0.15}] [expr {$finger_top - 0.4}]
+        rect m2 $riser [expr {$sense_y - 0.15}] $resistor [expr {$sense_y + 0.15}]
+        via via1 $resistor $sense_y
+        via via1 $resistor $bias_y
+    }
+    rect m2 $rp_x [expr {$bias_y - 0.15}] $rn_x [expr {$bias_y + 0.15}]
+
+    # driver: inverter a (b to bn) and inverter b (bn to g) under the gate stack
+    set x_b [expr {$gate_x + 0.7}]
+    set x_a [expr {$x_b - 1.5}]
+    foreach x [list $x_a $x_b] n [list $n_a $n_b] p [list $p_a $p_b] {
+        place $pmos_cell($p) $x [expr {$pmos_bottom + $p / 2.0 - 0.18}]
+        place $nmos_cell($n) $x [expr {$nmos_top - $n / 2.0 + 0.155}]
+        rect m1 [expr {$x - 0.145}] [expr {$nmos_top + 0.16}] [expr {$x + 0.145}] [expr {$pmos_bottom - 0.205}]
+        rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $rail_vdd
+        rect m1 [expr {$x - 0.335}] $rail_vss [expr {$x - 0.105}] [expr {$nmos_top - $n}]
+        via via1 [expr {$x + 0.3}] [expr {$pmos_bottom + 0.4}]
+        via via1 [expr {$x + 0.3}] [expr {$nmos_top - 0.4}]
+    }
+    set middle [expr {($nmos_top + $pmos_bottom) / 2}]
+    rect m2 [expr {$x_a + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x_a + 0.45}] $bias_y
+    rect m2 [expr {$x_a + 0.15}] [expr {$middle - 0.15}] [expr {$x_b - 0.15}] [expr {$middle + 0.15}]
+    via via1 [expr {$x_b - 0.15}] $middle
+    rect m2 [expr {$x_b + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x_b + 0.45}] -60.0
+    via via2 [expr {$x_b + 0.3}] -60.0
+    rect m3 [expr {$x_b + 0.1}] -60.0 [expr {$x_b + 0.5}] $pad
+    label_port b$bit m1 $x_a $middle
+
+    set left [expr {$last + 4.0}]
+}
+set slices_right $left
+
+# buses
+foreach net $bus_order {
+    set y [bus_y $net]
+    rect m3 [expr {$bus_low($net) - 0.25}] [expr {$y - 0.2}] [expr {$bus_high($net) + 0.25}] [expr {$y + 0.2}]
+}
+
+# rails, taps and wells
+tap p [expr {$spine_left - 0.3}] [expr {$spine_right + 0.3}] -17.0
+tap p [expr {$spine_left - 0.3}] [expr {$spine_right + 0.3}] [expr {$rail_vss - 0.7}]
+rect m1 [expr {$spine_left - 0.3}] [expr {$rail_vss - 0.3}] [expr {$spine_right + 0.3}] [expr {$rail_vss + 0.3}]
+rect m1 [expr {$spine_left - 0.3}] [expr {$rail_vss - 0.9}] [expr {$spine_left + 0.3}] $rail_vss
+rect m1 [expr {$spine_right - 0.3}] [expr {$rail_vss - 0.9}] [expr {$spine_right + 0.3}] $rail_vss
+set well_left [expr {$slices_left - 0.5}]
+set well_right [expr {$slices_right + 0.5}]
+rect nwell $well_left [expr {$pmos_bottom - 0.7}] $well_right [expr {$rail_vdd + 0.2}]
+tap n [expr {$well_left + 0.5}] [expr {$well_right - 0.5}] [expr {$rail_vdd - 0.6}]
+rect m1 [expr {$well_left + 0.5}] [expr {$rail_vdd - 0.3}] [expr {$well_right - 0.5}] [expr {$rail_vdd + 0.3}]
+rect m1 [expr {$well_left + 0.5}] [expr {$rail_vdd - 0.8}] [expr {$well_left + 1.1}] $rail_vdd
+rect m1 [expr {$well_right - 1.1}] [expr {$rail_vdd - 0.8}] [expr {$well_right - 0.5}] $rail_vdd
+label_port vdd m1 $axis $rail_vdd
+label_port vss m1 $axis $rail_vss
+
+select top cell
+port makeall
+file mkdir build/gds
+gds write build/gds/pesca_cap_bank.gds
+quit -noprompt
