@@ -185,7 +185,4 @@ xia5p bn5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xib5n g5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xib5p g5 bn5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire load estimate
-cwp outp vss 15f
-cwn outn vss 15f
 .ends pesca_cap_bank
