@@ -9,8 +9,8 @@ set axis [expr {8.5 * $pitch_x}]
 # unit bit of each array place of one half, from the axis outward (column) and from the bottom (row);
 # -1 is an inner dummy shorted to the tank
 set plan {
-    {0 1 2 3 3 2 1 -1}
-    {3 2 3 3 3 3 2 3}
+    {0 2 2 1 1 2 2 -1}
+    {3 3 3 3 3 3 3 3}
     {4 4 4 4 4 4 4 4}
     {4 4 4 4 4 4 4 4}
     {5 5 5 5 5 5 5 5}
@@ -166,8 +166,8 @@ proc bus_reach {net x} {
 
 # top plates of each column on metal4, raised to metal5 at the top row; bottom plates by metal2 tracks
 # in the channel beside the contact, or on the axis side for the centre column
-set track_offset {1.45 1.95 2.95}
-set landing_offset {1.0 -1.0 -1.0}
+set track_offset {1.45 2.95}
+set landing_offset {1.0 -1.0}
 for {set column 1} {$column < 17} {incr column} {
     set x [expr {$column * $pitch_x}]
     set outward [expr {$column <= 8 ? -1 : 1}]
@@ -288,12 +288,21 @@ dict for {bit slice} $slices {
         set x [expr {$first + $finger}]
         place $switch_cell($width) $x [expr {$finger_top - $width / 2.0 - 0.155}]
     }
+
+    # sp bridges join on metal2 along the top of the fingers and sn bridges along the bottom, each with one riser
+    set sp_line [expr {$finger_top - 0.4}]
+    set sn_line [expr {$finger_top - $width + 0.4}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$first - 0.5 + $k}]
-        set net [expr {$k % 2 ? "sn$bit" : "sp$bit"}]
         rect m1 [expr {$x - 0.395}] [expr {$finger_top - $width}] [expr {$x + 0.395}] $finger_top
-        via via1 $x [expr {$finger_top - 0.4}]
-        rect m2 [expr {$x - 0.15}] [expr {$finger_top - 0.4}] [expr {$x + 0.15}] [bus_y $net]
+        via via1 $x [expr {$k % 2 ? $sn_line : $sp_line}]
+    }
+    set sp_x [expr {$first - 0.5}]
+    set sn_x [expr {$last + 1.0}]
+    rect m2 $sp_x [expr {$sp_line - 0.15}] [expr {$first - 0.5 + 2 * ($fingers / 2)}] [expr {$sp_line + 0.15}]
+    rect m2 [expr {$first + 0.5}] [expr {$sn_line - 0.15}] $sn_x [expr {$sn_line + 0.15}]
+    foreach net [list sp$bit sn$bit] x [list $sp_x $sn_x] {
+        rect m2 [expr {$x - 0.15}] $sense_y [expr {$x + 0.15}] [bus_y $net]
         via via2 $x [bus_y $net]
         bus_reach $net $x
     }
@@ -301,15 +310,12 @@ dict for {bit slice} $slices {
     set gate_x [expr {$last + 1.5}]
     stack $gate_x $pad 1 3
 
-    # bias resistors hang from the outer sp riser and the outer sn riser
+    # bias resistors hang from the sp and sn risers
     set rp_x [expr {$first - 2.0}]
     set rn_x [expr {$last + 3.5}]
-    set sp_x [expr {$first - 0.5}]
-    set sn_x [expr {$fingers % 2 ? $last + 0.5 : $last - 0.5}]
     place $resistor_cell $rp_x $resistor_y
     place $resistor_cell $rn_x $resistor_y
     foreach riser [list $sp_x $sn_x] resistor [list $rp_x $rn_x] {
-        rect m2 [expr {$riser - 0.15}] $sense_y [expr {$riser + 0.15}] [expr {$finger_top - 0.4}]
         rect m2 $riser [expr {$sense_y - 0.15}] $resistor [expr {$sense_y + 0.15}]
         via via1 $resistor $sense_y
         via via1 $resistor $bias_y
