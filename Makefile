@@ -24,6 +24,12 @@ build/gds/pesca_cap_bank.gds: layout/pesca_cap_bank.tcl
 	$(MAGIC) $< </dev/null >build/gds/pesca_cap_bank.log 2>&1 || { cat build/gds/pesca_cap_bank.log; exit 1; }
 	test -s $@
 
+# a picture of the drawn bank for the documents, not built in CI
+plots: doc/pesca_cap_bank.png
+
+doc/pesca_cap_bank.png: build/gds/pesca_cap_bank.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/plot.py
+
 check:
 	tclsh tests/run.tcl
 
