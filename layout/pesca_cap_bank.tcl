@@ -19,14 +19,14 @@ set plan {
     {5 5 5 5 5 5 5 5}
 }
 
-# switch slices from left to right; fingers, finger width and driver widths (n a, p a, n b, p b)
-set slices {
-    5 {32 3 1 2 4 8}
-    1 {1 6 1 2 1 2}
+# switch rows from the array down, innermost bit first: fingers, finger width and driver widths (n a, p a, n b, p b)
+set switches {
     0 {1 3 1 2 1 2}
     2 {4 3 1 2 1 2}
+    1 {1 6 1 2 1 2}
     3 {8 3 1 2 2 4}
     4 {16 3 1 2 2 4}
+    5 {32 3 1 2 4 8}
 }
 
 drc off
@@ -148,15 +148,41 @@ foreach column {0 17} {
     }
 }
 
-# bus rows under the array: bus j carries sp or sn of one bit
-set bus_order {sp5 sn5 sp4 sn4 sp3 sn3 sp2 sn2 sp1 sn1 sp0 sn0}
-proc bus_y {net} {
-    global bus_order
-    return [expr {-6.0 - 0.9 * [lsearch $bus_order $net]}]
+# rows under the array, bit 0 among the track ends and the others below, then the driver wires and row
+set row_y(0) -0.35
+set row_top -7.8
+dict for {bit switch} $switches {
+    lappend wires bn$bit g$bit
+    if {$bit == 0} {
+        continue
+    }
+    set row_y($bit) $row_top
+    set row_top [expr {$row_top - [lindex $switch 1] - 4.2}]
 }
-foreach net $bus_order {
-    set bus_low($net) 1e9
-    set bus_high($net) -1e9
+set wire_top [expr {$row_top - 1.0}]
+set rail_vdd [expr {$wire_top - 0.7 * ([llength $wires] - 1) - 1.5}]
+set pmos_bottom [expr {$rail_vdd - 10.6}]
+set nmos_top [expr {$pmos_bottom - 1.2}]
+set rail_vss [expr {$nmos_top - 5.3}]
+
+proc bus_y {net} {
+    global row_y
+    return [expr {$row_y([string index $net end]) - 0.2}]
+}
+foreach bit [dict keys $switches] {
+    foreach net [list sp$bit sn$bit] {
+        set bus_low($net) 1e9
+        set bus_high($net) -1e9
+    }
+}
+# driver wires fan out to a column on the right, the lowest wire to the outermost place
+proc wire_x {net} {
+    global wires
+    return [expr {91.0 + 0.7 * [lsearch $wires $net]}]
+}
+proc wire_y {net} {
+    global wires wire_top
+    return [expr {$wire_top - 0.7 * [lsearch $wires $net]}]
 }
 proc bus_reach {net x} {
     global bus_low bus_high
@@ -191,9 +217,12 @@ for {set column 1} {$column < 17} {incr column} {
         }
         set index [lsearch [dict keys $groups] $bit]
         if {$from_axis == 0 && $bit == 0} {
-            set track [expr {$x - $outward * 1.45}]
-            set landing [expr {$x - $outward * 0.45}]
-            set index 0
+            set track [expr {$x - $outward * 1.8}]
+            set tab_end [expr {$track + ($track > $x ? 0.24 : -0.24)}]
+            rect m3 [expr {$x + ($track > $x ? 1.0 : -1.0)}] [expr {$y - 0.2}] $tab_end [expr {$y + 0.2}]
+            via via2 $track $y
+            rect m2 [expr {$track - 0.15}] [bus_y s${half}0] [expr {$track + 0.15}] $y
+            continue
         } else {
             set track [expr {$x + $outward * [lindex $track_offset $index]}]
             set landing [expr {$track - $outward * [lindex $landing_offset $index]}]
@@ -236,7 +265,6 @@ rect m5 [expr {$pad_x + 0.1}] 36.0 [expr {$pad_x + 1.7}] [expr {$fixed_y - $fixe
 set spine_left [expr {$ring_left + 0.2}]
 set spine_right [expr {2 * $axis - $spine_left}]
 set top_y [expr {39.5 + $fixed_mos + 1.0}]
-set rail_vss -75.0
 foreach spine [list $spine_left $spine_right] side {1 -1} {
     rect m1 [expr {$spine - 0.3}] [expr {$rail_vss - 0.3}] [expr {$spine + 0.3}] $top_y
     stack $spine 0 1 4 [expr {$side * 1.0}]
@@ -262,69 +290,76 @@ foreach spine [list $spine_left $spine_right] side {1 -1} {
     via mcon $spine [expr {$top + 0.6}]
 }
 
-# switch slices under the buses: rp, fingers, gate stack, rn, and the two-inverter driver below
-set finger_top -18.0
-set gate_low -24.4
-set resistor_y -41.0
-set sense_y -26.3
-set bias_y -55.6
-set rail_vdd -57.9
-set pmos_bottom -68.5
-set nmos_top -69.7
-set slice_width 0
-dict for {bit slice} $slices {
-    lassign $slice fingers width
-    set slice_width [expr {$slice_width + $fingers - 1 + 6.5}]
-}
-set left [expr {$axis - 44.0}]
-set slices_left $left
-dict for {bit slice} $slices {
-    lassign $slice fingers width n_a p_a n_b p_b
-    set first [expr {$left + 2.5}]
+# switch rows: bus, bn line, the two bias resistors lying along the row, fingers and gate line
+foreach {bit switch} $switches {
+    lassign $switch fingers width
+    set top $row_y($bit)
+    set bias_y [expr {$top - 1.45}]
+    set resistor_y [expr {$top - 2.3}]
+    set finger_top [expr {$top - 3.3}]
+    set bottom [expr {$finger_top - $width}]
+    set pad [expr {$bottom - 0.275}]
+    set first [expr {$axis - ($fingers - 1) / 2.0 - 0.25}]
     set last [expr {$first + $fingers - 1}]
-    set pad [expr {$finger_top - $width - 0.275}]
-
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set x [expr {$first + $finger}]
-        place $switch_cell($width) $x [expr {$finger_top - $width / 2.0 - 0.155}]
-    }
-
-    # sp bridges join on metal2 along the top of the fingers and sn bridges along the bottom, each with one riser
-    set sp_line [expr {$finger_top - 0.4}]
-    set sn_line [expr {$finger_top - $width + 0.4}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$first - 0.5 + $k}]
-        rect m1 [expr {$x - 0.395}] [expr {$finger_top - $width}] [expr {$x + 0.395}] $finger_top
-        via via1 $x [expr {$k % 2 ? $sn_line : $sp_line}]
-    }
     set sp_x [expr {$first - 0.5}]
     set sn_x [expr {$last + 1.0}]
+
+    # bit 0 sits between the array and the buses of the other bits, and takes its tracks straight down
+    if {$bit == 0} {
+        set sp_x [expr {8 * $pitch_x + 1.8}]
+        set sn_x [expr {2 * $axis - $sp_x}]
+        set first [expr {$sp_x + 0.5}]
+        set last $first
+        set bias_y [expr {$pad - 0.55}]
+    }
+    if {$bit != 0} {
+        tap p [expr {$spine_left - 0.3}] [expr {$spine_right + 0.3}] [expr {$top - 0.9}]
+    }
+
+    # sp bridges and sn bridges join on two metal2 lines along the top of the fingers
+    set sp_line [expr {$finger_top - 0.4}]
+    set sn_line [expr {$finger_top - 0.9}]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        place $switch_cell($width) [expr {$first + $finger}] [expr {$finger_top - $width / 2.0 - 0.155}]
+    }
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$first - 0.5 + $k}]
+        rect m1 [expr {$x - 0.395}] $bottom [expr {$x + 0.395}] $finger_top
+        via via1 $x [expr {$k % 2 ? $sn_line : $sp_line}]
+    }
     rect m2 $sp_x [expr {$sp_line - 0.15}] [expr {$first - 0.5 + 2 * ($fingers / 2)}] [expr {$sp_line + 0.15}]
     rect m2 [expr {$first + 0.5}] [expr {$sn_line - 0.15}] $sn_x [expr {$sn_line + 0.15}]
-    foreach net [list sp$bit sn$bit] x [list $sp_x $sn_x] {
-        rect m2 [expr {$x - 0.15}] $sense_y [expr {$x + 0.15}] [bus_y $net]
-        via via2 $x [bus_y $net]
-        bus_reach $net $x
-    }
-    rect m1 [expr {$first - 0.145}] [expr {$pad - 0.115}] [expr {$last + 1.65}] [expr {$pad + 0.115}]
-    set gate_x [expr {$last + 1.5}]
-    stack $gate_x $pad 1 3
 
-    # bias resistors hang from the sp and sn risers
-    set rp_x [expr {$first - 2.0}]
-    set rn_x [expr {$last + 3.5}]
-    place $resistor_cell $rp_x $resistor_y
-    place $resistor_cell $rn_x $resistor_y
-    foreach riser [list $sp_x $sn_x] resistor [list $rp_x $rn_x] {
-        rect m2 $riser [expr {$sense_y - 0.15}] $resistor [expr {$sense_y + 0.15}]
-        via via1 $resistor $sense_y
-        via via1 $resistor $bias_y
+    # each riser runs from the bus past the near head of its resistor to its line; the far heads take bn
+    foreach net [list sp$bit sn$bit] x [list $sp_x $sn_x] side {-1 1} line [list $sp_line $sn_line] {
+        rect m2 [expr {$x - 0.15}] [expr {$line - 0.15}] [expr {$x + 0.15}] [bus_y $net]
+        if {$bit != 0} {
+            via via2 $x [bus_y $net]
+            bus_reach $net $x
+        }
+        via via1 $x $resistor_y
+        place $resistor_cell [expr {$x + $side * 15.5}] $resistor_y 90
+        set far [expr {$x + $side * 30.15}]
+        via via1 $far $resistor_y
+        via via1 $far $bias_y
+        rect m2 [expr {$far - 0.15}] $bias_y [expr {$far + 0.15}] $resistor_y
     }
-    rect m2 $rp_x [expr {$bias_y - 0.15}] $rn_x [expr {$bias_y + 0.15}]
+    set bias_end [expr {[wire_x bn$bit] - 1.0}]
+    rect m1 [expr {$sp_x - 30.3}] [expr {$bias_y - 0.15}] $bias_end [expr {$bias_y + 0.15}]
+    stack $bias_end $bias_y 1 3
+    rect m3 [expr {[wire_x bn$bit] - 0.2}] [expr {[wire_y bn$bit] - 0.2}] [expr {[wire_x bn$bit] + 0.2}] $bias_y
+    set gate_end [expr {[wire_x g$bit] - 1.0}]
+    rect m1 [expr {$first - 0.145}] [expr {$pad - 0.115}] $gate_end [expr {$pad + 0.115}]
+    stack $gate_end $pad 1 3
+    rect m3 [expr {[wire_x g$bit] - 0.2}] [expr {[wire_y g$bit] - 0.2}] [expr {[wire_x g$bit] + 0.2}] $pad
+}
 
-    # driver: inverter a (b to bn) and inverter b (bn to g) under the gate stack
-    set x_b [expr {$gate_x + 0.7}]
-    set x_a [expr {$x_b - 1.5}]
+# driver row: inverter a (b to bn) and inverter b (bn to g) for each bit
+set x_a 58.0
+set drivers_left [expr {$x_a - 2.0}]
+foreach {bit switch} $switches {
+    lassign $switch fingers width n_a p_a n_b p_b
+    set x_b [expr {$x_a + 1.5}]
     foreach x [list $x_a $x_b] n [list $n_a $n_b] p [list $p_a $p_b] {
         place $pmos_cell($p) $x [expr {$pmos_bottom + $p / 2.0 - 0.18}]
         place $nmos_cell($n) $x [expr {$nmos_top - $n / 2.0 + 0.155}]
@@ -335,38 +370,40 @@ dict for {bit slice} $slices {
         via via1 [expr {$x + 0.3}] [expr {$nmos_top - 0.4}]
     }
     set middle [expr {($nmos_top + $pmos_bottom) / 2}]
-    rect m2 [expr {$x_a + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x_a + 0.45}] $bias_y
     rect m2 [expr {$x_a + 0.15}] [expr {$middle - 0.15}] [expr {$x_b - 0.15}] [expr {$middle + 0.15}]
     via via1 [expr {$x_b - 0.15}] $middle
-    rect m2 [expr {$x_b + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x_b + 0.45}] -60.0
-    via via2 [expr {$x_b + 0.3}] -60.0
-    rect m3 [expr {$x_b + 0.1}] -60.0 [expr {$x_b + 0.5}] $pad
+    foreach x [list $x_a $x_b] net [list bn$bit g$bit] {
+        rect m2 [expr {$x + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x + 0.45}] [wire_y $net]
+        via via2 [expr {$x + 0.3}] [wire_y $net]
+        rect m3 [expr {$x + 0.3}] [expr {[wire_y $net] - 0.2}] [expr {[wire_x $net] + 0.2}] [expr {[wire_y $net] + 0.2}]
+    }
     label_port b$bit m1 $x_a $middle
-
-    set left [expr {$last + 4.0}]
+    set x_a [expr {$x_a + 4.5}]
 }
-set slices_right $left
+set drivers_right [expr {$x_a - 4.5 + 3.5}]
 
 # buses
-foreach net $bus_order {
+foreach net [array names bus_low] {
+    if {$bus_low($net) > $bus_high($net)} {
+        continue
+    }
     set y [bus_y $net]
     rect m3 [expr {$bus_low($net) - 0.25}] [expr {$y - 0.2}] [expr {$bus_high($net) + 0.25}] [expr {$y + 0.2}]
 }
 
 # rails, taps and wells
-tap p [expr {$spine_left - 0.3}] [expr {$spine_right + 0.3}] -17.0
 tap p [expr {$spine_left - 0.3}] [expr {$spine_right + 0.3}] [expr {$rail_vss - 0.7}]
 rect m1 [expr {$spine_left - 0.3}] [expr {$rail_vss - 0.3}] [expr {$spine_right + 0.3}] [expr {$rail_vss + 0.3}]
 rect m1 [expr {$spine_left - 0.3}] [expr {$rail_vss - 0.9}] [expr {$spine_left + 0.3}] $rail_vss
 rect m1 [expr {$spine_right - 0.3}] [expr {$rail_vss - 0.9}] [expr {$spine_right + 0.3}] $rail_vss
-set well_left [expr {$slices_left - 0.5}]
-set well_right [expr {$slices_right + 0.5}]
+set well_left [expr {$drivers_left - 0.5}]
+set well_right [expr {$drivers_right + 0.5}]
 rect nwell $well_left [expr {$pmos_bottom - 0.7}] $well_right [expr {$rail_vdd + 0.2}]
 tap n [expr {$well_left + 0.5}] [expr {$well_right - 0.5}] [expr {$rail_vdd - 0.6}]
 rect m1 [expr {$well_left + 0.5}] [expr {$rail_vdd - 0.3}] [expr {$well_right - 0.5}] [expr {$rail_vdd + 0.3}]
 rect m1 [expr {$well_left + 0.5}] [expr {$rail_vdd - 0.8}] [expr {$well_left + 1.1}] $rail_vdd
 rect m1 [expr {$well_right - 1.1}] [expr {$rail_vdd - 0.8}] [expr {$well_right - 0.5}] $rail_vdd
-label_port vdd m1 $axis $rail_vdd
+label_port vdd m1 [expr {$well_left + 1.5}] $rail_vdd
 label_port vss m1 $axis $rail_vss
 
 select top cell
