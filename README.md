@@ -31,7 +31,7 @@ sent.
 ## Results
 
 The table is spec/table.md of the CI run of 2026-12-23 on commit fd01c5a (`bash .ci/run` in a
-clean clone, SIGNOFF OPEN). Every figure comes from the schematic, as no block is drawn yet. A row
+clean clone, SIGNOFF OPEN). Every figure comes from the schematic, as no block was drawn then. A row
 is worst over the tt, slow and fast corners, and the mismatch rows over five samples at each.
 
 | Row | Limit | Worst | Where | Status |
@@ -90,10 +90,12 @@ logic flow, and the area rows for the drawn core and bank. signoff/pending lists
 ```
 make test    # build, run the project's tests, sign off every configuration, print signoff/pending
 make sim     # search the bank code on the transistor transmitter at typical
+make layout  # draw the capacitor bank into build/gds/pesca_cap_bank.gds (Magic)
+make plots   # picture of the drawn bank, doc/pesca_cap_bank.png (KLayout)
 ```
 
 `make sim` prints the calibrated code, the carrier and the loop current. Both commands need
-ngspice with its Icarus Verilog co-simulation library, Icarus Verilog, tclsh, the sky130A PDK under
+ngspice with its Icarus Verilog co-simulation library, Icarus Verilog, tclsh, Magic, the sky130A PDK under
 `PDK_ROOT` and `signoff`, the sign-off command of the project, which judges each figure against the
 specification's limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
@@ -112,3 +114,31 @@ signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 The benches are in benches/, and tools/pesca_measure.tcl is the zero-crossing counter that every
 bench uses to measure a frequency.
+
+## Layout
+
+The capacitor bank is drawn by layout/pesca_cap_bank.tcl from Magic's sky130 device generators.
+Its own configuration, signoff/pesca_cap_bank.toml, checks DRC and LVS, plants an open unit
+(tests/faults/bank_unit_open.patch) and judges the carry steps of benches/bank.sp, and
+signoff/pesca.toml simulates the transmitter with the extracted bank.
+
+The 126 units form one array of 16 by 8 places inside a ring of dummy units whose plates are
+shorted to vss. The n half is the mirror image of the p half about the axis. In each half the
+units of bits 0 to 3 fill the two columns next to the axis, bit 4 the next two and bit 5 the outer
+four, and every bit is centred on the middle of the array except bit 0, whose single unit is at the
+bottom. Top plates join on metal4 columns and metal5 bars, and bottom plates reach their bit through
+metal2 tracks in the channels. Under the array every bit has a row of its own with its bus, its
+switch fingers at the axis and its two bias resistors lying along the row. The rows are nested, so
+the bits with the fewest units have the shortest middle nodes. The gate drivers share one row at
+the bottom. The fixed MIM and the two MOS capacitors are drawn above the array from `fixed_mim` and
+`fixed_mos` at the top of the script, which must follow xcf, xmcp and xmcn of the schematic.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| largest carry step, in steps from code 0 to 1 (bank_dnl, at most 0.5 off) | 1.69 | 1.61 | 1.79 |
+| step from code 0 to 1, differential | 3.23 fF | 4.06 fF | 2.51 fF |
+| span from code 0 to 63, differential | 218 fF | 273 fF | 172 fF |
+
+The bank takes 13,227 um2 (the bank_area row). On the schematic the largest carry step is 1.36 at
+tt. The wiring of the middle nodes of bits 0 and 1 to vss does not scale with their units, which
+accounts for most of the difference.
