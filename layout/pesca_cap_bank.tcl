@@ -177,8 +177,8 @@ foreach bit [dict keys $switches] {
 }
 # driver wires fan out to a column on the right, the lowest wire to the outermost place
 proc wire_x {net} {
-    global wires
-    return [expr {91.0 + 0.7 * [lsearch $wires $net]}]
+    global wires pitch_x
+    return [expr {16 * $pitch_x + 1.4 + 0.7 * [lsearch $wires $net]}]
 }
 proc wire_y {net} {
     global wires wire_top
@@ -216,13 +216,9 @@ for {set column 1} {$column < 17} {incr column} {
             dict set groups $bit $row
         }
         set index [lsearch [dict keys $groups] $bit]
-        if {$from_axis == 0 && $bit == 0} {
+        set axis_side [expr {$from_axis == 0 && $bit == 0}]
+        if {$axis_side} {
             set track [expr {$x - $outward * 1.8}]
-            set tab_end [expr {$track + ($track > $x ? 0.24 : -0.24)}]
-            rect m3 [expr {$x + ($track > $x ? 1.0 : -1.0)}] [expr {$y - 0.2}] $tab_end [expr {$y + 0.2}]
-            via via2 $track $y
-            rect m2 [expr {$track - 0.15}] [bus_y s${half}0] [expr {$track + 0.15}] $y
-            continue
         } else {
             set track [expr {$x + $outward * [lindex $track_offset $index]}]
             set landing [expr {$track - $outward * [lindex $landing_offset $index]}]
@@ -230,6 +226,10 @@ for {set column 1} {$column < 17} {incr column} {
         set tab_end [expr {$track + ($track > $x ? 0.24 : -0.24)}]
         rect m3 [expr {$x + ($track > $x ? 1.0 : -1.0)}] [expr {$y - 0.2}] $tab_end [expr {$y + 0.2}]
         via via2 $track $y
+        if {$axis_side} {
+            rect m2 [expr {$track - 0.15}] [bus_y s${half}0] [expr {$track + 0.15}] $y
+            continue
+        }
         set conversion [expr {-3.2 - 0.9 * $index}]
         if {[dict get $groups $bit] == $row} {
             rect m2 [expr {$track - 0.15}] [expr {$conversion}] [expr {$track + 0.15}] $y
@@ -311,8 +311,7 @@ foreach {bit switch} $switches {
         set first [expr {$sp_x + 0.5}]
         set last $first
         set bias_y [expr {$pad - 0.55}]
-    }
-    if {$bit != 0} {
+    } else {
         tap p [expr {$spine_left - 0.3}] [expr {$spine_right + 0.3}] [expr {$top - 0.9}]
     }
 
@@ -355,7 +354,7 @@ foreach {bit switch} $switches {
 }
 
 # driver row: inverter a (b to bn) and inverter b (bn to g) for each bit
-set x_a 58.0
+set x_a [expr {$axis + 10.4}]
 set drivers_left [expr {$x_a - 2.0}]
 foreach {bit switch} $switches {
     lassign $switch fingers width n_a p_a n_b p_b
