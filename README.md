@@ -142,3 +142,9 @@ the bottom. The fixed MIM and the two MOS capacitors are drawn above the array f
 The bank takes 13,227 um2 (the bank_area row). On the schematic the largest carry step is 1.36 at
 tt. The wiring of the middle nodes of bits 0 and 1 to vss does not scale with their units, which
 accounts for most of the difference.
+
+At code 0 the extracted bank is 395 fF across the tank at tt, 71 fF more than its schematic
+without wire loads. With it, the tuning bench at tt gives a band of 2.5362 to 2.2256 GHz and steps
+of 0.204 to 0.282 %, where the schematic gave 2.6385 to 2.2806 GHz and 0.177 to 0.249 %. The top
+of the band is then 0.5 % above its limit at tt, so the fixed centring capacitance is the knob
+left for the slow corner.
