@@ -3,8 +3,10 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-core plots check signoff test sim clean
+.PHONY: all rtl layout layout-core layout-bank plots check signoff test sim clean
 
 all: rtl layout
 
@@ -14,23 +16,26 @@ build/rtl/pesca_cal_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-layout: layout-core
+layout: layout-core layout-bank
 
 layout-core: build/gds/pesca_osc_core.gds
 
+layout-bank: build/gds/pesca_cap_bank.gds
+
 # magic exits 0 after a script error, so the log is read and the GDS must be new
-build/gds/pesca_osc_core.gds: layout/pesca_osc_core.tcl
+build/gds/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) $< </dev/null >build/gds/pesca_osc_core.log 2>&1
-	! grep -i "error" build/gds/pesca_osc_core.log
+	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	! grep -i "error" build/gds/$*.log
 	test -s $@
 
-# Magic's own plot draws only contacts without a display, so KLayout draws the picture
-plots: build/gds/pesca_osc_core.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/pesca_osc_core.png
+# pictures for the documents, not built in CI
+# Magic's own plot draws only contacts without a display, so KLayout draws them.
+plots: doc/pesca_osc_core.png doc/pesca_cap_bank.png
+
+doc/%.png: build/gds/%.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/plot.py
 
 check:
 	tclsh tests/run.tcl
