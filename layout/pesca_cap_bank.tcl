@@ -1,5 +1,5 @@
 # fixed centring capacitance, kept equal to xcf, xmcp and xmcn of spice/pesca_cap_bank.spice
-set fixed_mim 11.2
+set fixed_mim 6
 set fixed_mos 4
 
 set pitch_x 5.6

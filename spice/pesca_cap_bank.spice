@@ -1,7 +1,7 @@
 .subckt pesca_cap_bank outp outn b0 b1 b2 b3 b4 b5 vdd vss
 
 * fixed centring capacitance
-xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  $ 0.26 pf across the tank
+xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 0.08 pf across the tank, sized with both drawn blocks extracted
 xmcp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gate capacitance moves a few percent where mim moves 12
 xmcn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
