@@ -3,11 +3,13 @@ tuning of the carrier over the bank code
 .include pesca_fixture.spice
 
 .param code=0
+.csparam sampled={MC_MM_SWITCH}
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 vbias vbias 0 {vdd}
 
-ven en_drive 0 pwl(0 0 2n 0 2.1n {vdd})
+* enabled from the operating point, so no enable transient is simulated
+ven en_drive 0 {vdd}
 vdata data_drive 0 {vdd}
 vbusy busy_drive 0 0
 vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -19,20 +21,44 @@ vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
 xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
 
-* start-up imbalance of 8 fc, about 10 mv across the tank, placed after the hold switches open at every corner
-ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 4n 0 4.01n 800u 4.02n 0)
+* A kick of 0.6 pC (about 0.7 V across the tank) starts the carrier near its settled
+* amplitude. Its frequency still settles for about 12 ns under a flat envelope, so the
+* post measures from 15 ns and checks both.
+ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 1n 0 1.01n 60m 1.02n 0)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 7 8 15 16 31 32 63
+
+* carrier only
+foreach code 1 2 3 4 7 8 15 16 31 32
   alterparam code = $code
   reset
-  save xdut.xtx.outp xdut.xtx.outn div
-  tran 2p 62n 28n 2p
+  save xdut.xtx.outp xdut.xtx.outn
+  tran 2p 30n 14n 2p
   let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
-  let vdiv = v(div)
-  wrdata tuning_c{$code}.txt vd vdiv
+  wrdata tuning_c{$code}.txt vd
+  destroy all
+end
+
+* ends of the band, with four prescaler periods in a nominal run
+* Mismatch samples judge only the steps, so they skip the prescaler record.
+foreach code 0 63
+  alterparam code = $code
+  reset
+  if sampled
+    save xdut.xtx.outp xdut.xtx.outn
+    tran 2p 30n 14n 2p
+    let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
+    wrdata tuning_c{$code}.txt vd
+  else
+    save xdut.xtx.outp xdut.xtx.outn div
+    tran 2p 38n 4n 2p
+    let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
+    let vdiv = v(div)
+    wrdata tuning_c{$code}.txt vd vdiv
+  end
   destroy all
 end
 .endc

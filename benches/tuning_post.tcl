@@ -2,18 +2,24 @@ source [file join [file dirname [file normalize [info script]]] .. tools pesca_m
 
 set codes {0 1 2 3 4 7 8 15 16 31 32 63}
 set divided_codes {0 63}
-set window_from 30e-9
-set window_to 60e-9
+set window_from 15e-9
+set window_to 30e-9
+set divide_from 5e-9
 set minimum_cycles 20
+set minimum_half_cycles 8
 set minimum_divider_periods 3
 set carrier_hysteresis 0.05
+set envelope_span 1e-9
+set envelope_pct 3.0
+set drift_pct 0.05
 
-# A record that is missing, damaged or cut short fails the run. A whole
-# record with no carrier or no prescaler output in it is a result of the
-# circuit: the figures that rest on that code are left out, so their rows
-# read as not measured, and the figures that rest only on measured codes are
-# still printed, so a corner where one end of the band does not start still
-# shows the other end.
+# A record that is missing, damaged or cut short fails the run, and so does
+# a carrier that is still settling in the window. A whole record with no
+# carrier or no prescaler output in it is a result of the circuit: the
+# figures that rest on that code are left out, so their rows read as not
+# measured, and the figures that rest only on measured codes are still
+# printed, so a corner where one end of the band does not start still shows
+# the other end.
 set failures {}
 set missing {}
 set frequencies [dict create]
@@ -22,6 +28,12 @@ set divided_measured 0
 try {
     set directory [measure::environment SIGNOFF_DIR]
     set vdd [measure::supply]
+
+    # mismatch samples judge only the steps, and their decks skip the prescaler
+    set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+    if {$sampled} {
+        set divided_codes {}
+    }
 } on error message {
     puts stderr "tuning_post: $message"
     exit 1
@@ -43,18 +55,30 @@ foreach code $codes {
         continue
     }
     try {
-        dict set frequencies $code [measure::frequency $time $vd \
+        set frequency [measure::frequency $time $vd \
             $window_from $window_to 0.0 $carrier_hysteresis $minimum_cycles]
     } on error message {
         lappend missing "code $code, carrier: $message"
+        set frequency {}
+    }
+    if {$frequency ne {}} {
+        try {
+            measure::check_envelope $time $vd $window_from $window_to $envelope_span $envelope_pct
+            measure::check_drift $time $vd $window_from $window_to 0.0 $carrier_hysteresis \
+                $minimum_half_cycles $drift_pct
+            dict set frequencies $code $frequency
+        } on error message {
+            lappend failures "code $code: $message"
+        }
     }
 
-    # carrier periods per prescaler period, over the whole record
+    # carrier periods per prescaler period, from the end of the kick on
     if {$divided} {
         try {
-            set carrier_edges [measure::crossings $time $vd 0.0 $carrier_hysteresis rise]
-            set divider_edges [measure::crossings $time [dict get $wave vdiv] \
-                [expr {$vdd / 2.0}] [expr {$vdd / 10.0}] rise]
+            set carrier_edges [measure::within \
+                [measure::crossings $time $vd 0.0 $carrier_hysteresis rise] $divide_from [lindex $time end]]
+            set divider_edges [measure::within [measure::crossings $time [dict get $wave vdiv] \
+                [expr {$vdd / 2.0}] [expr {$vdd / 10.0}] rise] $divide_from [lindex $time end]]
             lappend divide_counts {*}[measure::divide_counts $carrier_edges $divider_edges \
                 $minimum_divider_periods]
             incr divided_measured
@@ -79,7 +103,7 @@ if {[dict size $frequencies] == [llength $codes]} {
         lappend failures "steps: $message"
     }
 }
-if {$divided_measured == [llength $divided_codes]} {
+if {!$sampled && $divided_measured == [llength $divided_codes]} {
     puts "divide_min = [measure::smallest $divide_counts]"
     puts "divide_max = [measure::largest $divide_counts]"
 }

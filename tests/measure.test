@@ -58,13 +58,14 @@ proc expected_times {offset frequency from to} {
     return $times
 }
 
-proc post {script directory vdd} {
+proc post {script directory vdd {seed {}}} {
     set saved [array get ::env SIGNOFF_*]
     array unset ::env SIGNOFF_*
     set ::env(SIGNOFF_DIR) $directory
     if {$vdd ne {}} {
         set ::env(SIGNOFF_VDD) $vdd
     }
+    set ::env(SIGNOFF_SEED) $seed
     set status [catch {exec [info nameofexecutable] [file join $::root benches $script] 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
@@ -481,11 +482,14 @@ proc tuning_frequency {code} {
     expr {2.6e9 / sqrt(1.0 + 0.0066 * $code)}
 }
 
+# records as the deck writes them: 14 to 30 ns, and 4 to 38 ns where the
+# prescaler is saved
 proc write_tuning {directory {division {0 16 63 16}} {ends {}}} {
     file mkdir $directory
     foreach code $::tuning_codes {
-        set end [expr {[dict exists $ends $code] ? [dict get $ends $code] : 62e-9}]
-        set time [cases::grid 28e-9 $end 10e-12]
+        set divided [dict exists $division $code]
+        set end [expr {[dict exists $ends $code] ? [dict get $ends $code] : ($divided ? 38e-9 : 30e-9)}]
+        set time [cases::grid [expr {$divided ? 4e-9 : 14e-9}] $end 10e-12]
         set frequency [tuning_frequency $code]
         set names {time vd}
         set columns [list $time [cases::sine $time $frequency 0.9 0.1e-9]]
@@ -540,7 +544,7 @@ test tuning-4 {a missing code fails} -body {
 
 test tuning-5 {a truncated record fails} -body {
     set directory [file join $work tuning_truncated]
-    write_tuning $directory {0 16 63 16} {7 55e-9}
+    write_tuning $directory {0 16 63 16} {7 28e-9}
     post tuning_post.tcl $directory 1.8
 } -match glob -result {1 {*(truncated)*}}
 
@@ -566,7 +570,7 @@ test tuning-8 {a missing supply fails} -body {
 test tuning-9 {a code that does not oscillate leaves its figures unmeasured, and the top is still printed} -body {
     set directory [file join $work tuning_still]
     write_tuning $directory
-    set time [cases::grid 28e-9 62e-9 10e-12]
+    set time [cases::grid 4e-9 38e-9 10e-12]
     set flat [lmap value $time {expr {0.0}}]
     cases::write [file join $directory tuning_c63.txt] {time vd vdiv} [list $time $flat $flat]
     lassign [post tuning_post.tcl $directory 1.8] status output
@@ -576,6 +580,49 @@ test tuning-9 {a code that does not oscillate leaves its figures unmeasured, and
             expr {[dict exists $result $name] ? $name : {}}
         }]] [string match {*not measured, code 63, carrier: 0 cycles*} $output]
 } -result {0 ok {{} {} {} {} {} {}} 1}
+
+test tuning-10 {a sample run reads the carrier records alone and prints no division} -body {
+    set directory [file join $work tuning_sample]
+    write_tuning $directory {}
+    lassign [post tuning_post.tcl $directory 1.8 3] status output
+    set result [figures $output]
+    set nominal [figures [lindex [post tuning_post.tcl $tuning_directory 1.8] 1]]
+    list $status [dict size $result] [dict exists $result divide_min] \
+        [expr {[dict get $result step_max_pct] == [dict get $nominal step_max_pct]}]
+} -result {0 16 0 1}
+
+test tuning-11 {a nominal run without the prescaler record fails} -body {
+    set directory [file join $work tuning_sample]
+    post tuning_post.tcl $directory 1.8
+} -match glob -result {1 {*tuning_c0.txt: no column vdiv*}}
+
+test tuning-12 {a carrier still growing in the window fails} -body {
+    set directory [file join $work tuning_growing]
+    write_tuning $directory
+    set time [cases::grid 14e-9 30e-9 10e-12]
+    set frequency [tuning_frequency 8]
+    set growing [lmap t $time value [cases::sine $time $frequency 0.9 0.1e-9] {
+        expr {$value * (1.0 + 0.05 * ($t - 14e-9) / 16e-9)}
+    }]
+    cases::write [file join $directory tuning_c8.txt] {time vd} [list $time $growing]
+    lassign [post tuning_post.tcl $directory 1.8] status output
+    list $status [dict exists [figures $output] f_c8_ghz] \
+        [string match {*code 8: carrier not settled, envelope from*} $output]
+} -result {1 0 1}
+
+test tuning-13 {a carrier whose frequency still moves in the window fails} -body {
+    set directory [file join $work tuning_drifting]
+    write_tuning $directory
+    set time [cases::grid 14e-9 30e-9 10e-12]
+    set frequency [tuning_frequency 8]
+    set pi [expr {acos(-1.0)}]
+    set drifting [lmap t $time {
+        expr {0.9 * sin(2.0 * $pi * $frequency * ($t - 0.002 * ($t - 30e-9) ** 2 / 32e-9))}
+    }]
+    cases::write [file join $directory tuning_c8.txt] {time vd} [list $time $drifting]
+    lassign [post tuning_post.tcl $directory 1.8] status output
+    list $status [string match {*code 8: carrier not settled, the halves of the window differ by*} $output]
+} -result {1 1}
 
 # keying post: en rises at 20 ns, data falls at 520 ns and rises at 1020 ns,
 # en falls at 1520 ns, on amplitude 5.6 mA, rise 4 ns, fall 3 ns, floor 1e-3

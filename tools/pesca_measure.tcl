@@ -276,6 +276,39 @@ proc measure::envelope {times values window step} {
     return [list $grid $peaks]
 }
 
+# Fails unless the envelope over [from, to] stays within limit_pct of its
+# peak there, so that a carrier still growing or dying is not measured.
+proc measure::check_envelope {times values from to span limit_pct} {
+    lassign [envelope $times $values $span [expr {$span / 4.0}]] grid peaks
+    set levels {}
+    foreach centre $grid peak $peaks {
+        if {$centre >= $from && $centre <= $to} {
+            lappend levels $peak
+        }
+    }
+    if {[llength $levels] == 0} {
+        error "no envelope point in \[$from, $to\]"
+    }
+    set highest [largest $levels]
+    set lowest [smallest $levels]
+    if {($highest - $lowest) > $limit_pct / 100.0 * $highest} {
+        error [format "carrier not settled, envelope from %.4g to %.4g in the window" $lowest $highest]
+    }
+}
+
+# Fails when the two halves of [from, to] read frequencies more than
+# limit_pct apart. The envelope can be flat while bias nodes still pull the
+# carrier.
+proc measure::check_drift {times values from to level hysteresis minimum_cycles limit_pct} {
+    set middle [expr {($from + $to) / 2.0}]
+    set early [frequency $times $values $from $middle $level $hysteresis $minimum_cycles]
+    set late [frequency $times $values $middle $to $level $hysteresis $minimum_cycles]
+    set drift [expr {abs($late - $early) / $early * 100.0}]
+    if {$drift > $limit_pct} {
+        error [format "carrier not settled, the halves of the window differ by %.4f %%" $drift]
+    }
+}
+
 proc measure::first_point {grid time} {
     set index [lsearch -sorted -real -bisect $grid $time]
     if {$index < 0 || [lindex $grid $index] < $time} {
