@@ -2,14 +2,21 @@ namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable target 2.45e9
     variable bits 6
-    variable kick 8e-9
-    variable stop 60e-9
-    variable window_from 45e-9
-    variable window_to 60e-9
+    variable kick 1e-9
+    variable kick_current 60e-3
+    variable stop 30e-9
+    variable window_from 15e-9
+    variable window_to 30e-9
+    variable loop_stop 60e-9
+    variable loop_from 45e-9
+    variable loop_to 60e-9
+    variable loop_drift_pct 0.1
     variable minimum_cycles 25
+    variable minimum_half_cycles 8
     variable hysteresis 0.05
     variable envelope_span 1e-9
     variable settled_pct 3.0
+    variable drift_pct 0.05
 }
 
 source [file join $trim::root tools pesca_measure.tcl]
@@ -62,10 +69,10 @@ proc trim::bit_level {code bit vdd} {
     expr {($code >> $bit) & 1 ? $vdd : 0}
 }
 
-proc trim::deck {code header netlist top fixture vdd} {
+proc trim::deck {code stop header netlist top fixture vdd} {
     variable bits
     variable kick
-    variable stop
+    variable kick_current
     variable window_from
     variable envelope_span
     set levels {}
@@ -76,6 +83,7 @@ proc trim::deck {code header netlist top fixture vdd} {
     set kick_ns [format %g [expr {$kick * 1e9}]]
     set kick_top_ns [format %g [expr {$kick * 1e9 + 0.01}]]
     set kick_end_ns [format %g [expr {$kick * 1e9 + 0.02}]]
+    set kick_ma [format %g [expr {$kick_current * 1e3}]]
     set stop_ns [format %g [expr {$stop * 1e9}]]
     set save_from_ns [format %g [expr {($window_from - $envelope_span) * 1e9}]]
     return [subst -nocommands {carrier and loop current at code $code
@@ -88,7 +96,7 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 vbias vbias 0 {vdd}
 
-ven en_drive 0 pwl(0 0 2n 0 2.1n {vdd})
+ven en_drive 0 {vdd}
 vdata data_drive 0 {vdd}
 vbusy busy_drive 0 0
 vc0 c0 0 $c0
@@ -100,10 +108,9 @@ vc5 c5 0 $c5
 
 xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
 
-* The 8 fC start-up kick (about 10 mV across the tank) comes once the hold
-* switches have let go at every corner. At slow, en is still rising 0.2 ns
-* after the pin edge and the hold switches short an earlier kick.
-ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n 800u ${kick_end_ns}n 0)
+* Enabled from the operating point, the carrier starts from a kick of
+* 0.6 pC (about 0.7 V across the tank) near its settled amplitude.
+ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)
 
 .control
 set num_threads=1
@@ -119,8 +126,8 @@ wrdata trim_c$code.txt vd iloop
 }]
 }
 
-# one ngspice run of one code, {frequency loop_rms}
-proc trim::simulate {code} {
+# one ngspice run of one code to the given time, as its waveform
+proc trim::run_code {code stop} {
     variable setup
     dict with setup {}
 
@@ -129,7 +136,7 @@ proc trim::simulate {code} {
     set log_path [file join $directory $name.log]
     file delete $wave_path $log_path
     set channel [open [file join $directory $name.sp] w]
-    puts -nonewline $channel [deck $code $header $netlist $top $fixture $vdd]
+    puts -nonewline $channel [deck $code $stop $header $netlist $top $fixture $vdd]
     close $channel
 
     cd $directory
@@ -149,49 +156,80 @@ proc trim::simulate {code} {
         error "ngspice failed at code $code (see $log_path): $message"
     }
 
-    if {[catch {carrier [measure::read_wave $wave_path {time vd iloop}]} message]} {
-        error "code $code: $message"
-    }
-    return $message
+    measure::read_wave $wave_path {time vd iloop}
 }
 
-# Carrier frequency and loop current rms of one run, {frequency loop_rms}.
-# The loop current is taken over whole carrier cycles of the window, and the
-# carrier envelope must be flat over it, because frequency moves with swing.
+# carrier of one code for the search, {frequency}
+proc trim::simulate {code} {
+    variable stop
+    set wave [run_code $code $stop]
+    if {[catch {carrier $wave} message]} {
+        error "code $code: $message"
+    }
+    return [list $message]
+}
+
+# Carrier frequency of one run. The carrier must be settled over the
+# window, in envelope and in frequency, because frequency moves with swing
+# and with the bank's bias nodes.
 proc trim::carrier {wave} {
     variable window_from
     variable window_to
     variable minimum_cycles
+    variable minimum_half_cycles
     variable hysteresis
     variable envelope_span
     variable settled_pct
+    variable drift_pct
 
     set time [dict get $wave time]
     set vd [dict get $wave vd]
     set frequency [measure::frequency $time $vd $window_from $window_to 0.0 $hysteresis $minimum_cycles]
+    measure::check_envelope $time $vd $window_from $window_to $envelope_span $settled_pct
+    measure::check_drift $time $vd $window_from $window_to 0.0 $hysteresis $minimum_half_cycles $drift_pct
+    return $frequency
+}
 
-    lassign [measure::envelope $time $vd $envelope_span [expr {$envelope_span / 4.0}]] grid peaks
-    set levels {}
-    foreach centre $grid peak $peaks {
-        if {$centre >= $window_from && $centre <= $window_to} {
-            lappend levels $peak
+# Loop current rms over whole carrier cycles of the loop window. The loop
+# current settles with a time constant of about 11 ns at tt, far slower than
+# the carrier, so only the final code runs to 60 ns, and the halves of the
+# window must agree.
+proc trim::loop {wave} {
+    variable loop_from
+    variable loop_to
+    variable hysteresis
+    variable envelope_span
+    variable settled_pct
+    variable loop_drift_pct
+
+    set time [dict get $wave time]
+    set vd [dict get $wave vd]
+    set iloop [dict get $wave iloop]
+    measure::check_span $time $loop_from $loop_to
+    measure::check_envelope $time $iloop $loop_from $loop_to $envelope_span $settled_pct
+    set edges [measure::within [measure::crossings $time $vd 0.0 $hysteresis rise] $loop_from $loop_to]
+    set middle [expr {($loop_from + $loop_to) / 2.0}]
+    set halves {}
+    foreach {from to} [list $loop_from $middle $middle $loop_to] {
+        set half [measure::within $edges $from $to]
+        if {[llength $half] < 2} {
+            error "no whole carrier cycle in \[$from, $to\]"
         }
+        lappend halves [measure::rms $time $iloop [list [list [lindex $half 0] [lindex $half end]]]]
     }
-    set highest [measure::largest $levels]
-    set lowest [measure::smallest $levels]
-    if {($highest - $lowest) > $settled_pct / 100.0 * $highest} {
-        error [format "carrier not settled, envelope from %.4g V to %.4g V in the window" $lowest $highest]
+    lassign $halves early late
+    if {abs($late - $early) > $loop_drift_pct / 100.0 * $early} {
+        error [format "loop current not settled, %.4g mA and %.4g mA rms in the halves of the window" \
+            [expr {$early * 1e3}] [expr {$late * 1e3}]]
     }
-
-    set edges [measure::within [measure::crossings $time $vd 0.0 $hysteresis rise] $window_from $window_to]
-    set loop [measure::rms $time [dict get $wave iloop] [list [list [lindex $edges 0] [lindex $edges end]]]]
-    return [list $frequency $loop]
+    measure::rms $time $iloop [list [list [lindex $edges 0] [lindex $edges end]]]
 }
 
 # The calibration's rule: from the top bit down, keep a bit while the carrier
 # stays above the target, then take whichever of the last kept and the last
 # cleared code lies nearer, the kept one on a tie. Returns {code results},
-# where results maps each measured code to {frequency loop_rms}.
+# where results maps each measured code to a list that starts with its
+# frequency.
 proc trim::search {measure} {
     variable target
     variable bits
@@ -232,6 +270,7 @@ proc trim::error_pct {frequency} {
 proc trim::main {} {
     variable root
     variable setup
+    variable loop_stop
 
     set directory [file normalize [measure::environment SIGNOFF_DIR]]
     set vdd [measure::supply]
@@ -255,7 +294,12 @@ proc trim::main {} {
     foreach measured [lsort -integer [dict keys $results]] {
         puts [format "f_c%d_ghz = %.6f" $measured [expr {[lindex [dict get $results $measured] 0] / 1e9}]]
     }
-    lassign [dict get $results $code] frequency loop
+    set frequency [lindex [dict get $results $code] 0]
+    set wave [run_code $code $loop_stop]
+    if {[catch {carrier $wave} message] || [catch {loop $wave} message]} {
+        error "code $code: $message"
+    }
+    set loop $message
     puts "code = $code"
     puts [format "carrier_ghz = %.6f" [expr {$frequency / 1e9}]]
     puts [format "carrier_error_pct = %.4f" [error_pct $frequency]]

@@ -63,30 +63,33 @@ test error-1 {the carrier error is a magnitude on both sides of the target} -bod
 
 # carrier of one run
 
-# sine of the given frequency whose amplitude grows by the given share over
-# 40 to 60 ns, with a loop current of 6 mA peak
-proc wave {frequency growth} {
+# sine of the given frequency from 10 to 60 ns, whose amplitude grows by the
+# given share and whose frequency moves by the given share every 20 ns, with
+# a loop current of 6 mA peak that grows by its own share every 50 ns
+proc wave {frequency growth {chirp 0.0} {loop_growth 0.0}} {
     set pi [expr {acos(-1.0)}]
     set time {}
     set vd {}
     set iloop {}
-    for {set index 0} {$index <= 4000} {incr index} {
-        set t [expr {40e-9 + $index * 5e-12}]
-        set phase [expr {2.0 * $pi * $frequency * $t}]
+    for {set index 0} {$index <= 10050} {incr index} {
+        set t [expr {10e-9 + $index * 5e-12}]
+        set phase [expr {2.0 * $pi * $frequency * ($t + $chirp * ($t - 10e-9) ** 2 / 40e-9)}]
         lappend time $t
-        lappend vd [expr {0.9 * (1.0 + $growth * ($t - 40e-9) / 20e-9) * sin($phase)}]
-        lappend iloop [expr {6e-3 * sin($phase - 0.3)}]
+        lappend vd [expr {0.9 * (1.0 + $growth * ($t - 10e-9) / 20e-9) * sin($phase)}]
+        lappend iloop [expr {6e-3 * (1.0 + $loop_growth * ($t - 10e-9) / 50e-9) * sin($phase - 0.3)}]
     }
     dict create time $time vd $vd iloop $iloop
 }
 
 test carrier-1 {frequency and loop current rms of a settled carrier} -body {
-    lassign [trim::carrier [wave 2.45e9 0.0]] frequency loop
+    set settled [wave 2.45e9 0.0]
+    set frequency [trim::carrier $settled]
+    set loop [trim::loop $settled]
     list [expr {abs($frequency / 2.45e9 - 1.0) < 1e-5}] [expr {abs($loop / (6e-3 / sqrt(2.0)) - 1.0) < 2e-3}]
 } -result {1 1}
 
 test carrier-2 {a 2.0 GHz carrier reads 2.0 GHz} -body {
-    lassign [trim::carrier [wave 2.0e9 0.0]] frequency loop
+    set frequency [trim::carrier [wave 2.0e9 0.0]]
     expr {abs($frequency / 2.0e9 - 1.0) < 1e-5}
 } -result 1
 
@@ -100,7 +103,29 @@ test carrier-4 {a carrier still growing by 5 % over the window fails} -body {
 
 test carrier-5 {a carrier growing by 1 % over the window passes} -body {
     llength [trim::carrier [wave 2.45e9 0.01]]
-} -result 2
+} -result 1
+
+test carrier-6 {a carrier whose frequency still moves by 0.2 % over the window fails} -body {
+    trim::carrier [wave 2.45e9 0.0 0.002]
+} -returnCodes error -match glob -result {carrier not settled, the halves of the window differ by*}
+
+test carrier-7 {a carrier whose frequency moves by 0.02 % over the window passes} -body {
+    llength [trim::carrier [wave 2.45e9 0.0 0.0002]]
+} -result 1
+
+test loop-1 {a loop current still growing by 0.3 % between the halves of its window fails} -body {
+    trim::loop [wave 2.45e9 0.0 0.0 0.02]
+} -returnCodes error -match glob -result {loop current not settled*}
+
+test loop-2 {a loop current growing by 0.05 % between the halves of its window passes} -body {
+    string is double [trim::loop [wave 2.45e9 0.0 0.0 0.003]]
+} -result 1
+
+test loop-3 {a record that ends before the loop window closes fails} -body {
+    set wave [wave 2.45e9 0.0]
+    dict set wave time [lrange [dict get $wave time] 0 8000]
+    trim::loop $wave
+} -returnCodes error -match glob -result {*(truncated)*}
 
 # top level
 
