@@ -60,10 +60,14 @@ aoutputs [tx_data_d code5_d code4_d code3_d code2_d code1_d code0_d]
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.xtx.outp xdut.xtx.outn
-tran 2p 1.02u 0 2p
+
+* The second decision falls at 945 ns, as the logic counts its steps in reference cycles.
+* A 5 ps step reads the carrier 0.04 % lower than a 2 ps step and leaves every count as it was.
+tran 5p 0.98u 0 5p
 let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
 wrdata cosim_tank.txt vd
 eprvcd clk_d en_d gate_d decide_d step2_d step1_d step0_d
