@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
 
-.PHONY: all rtl check signoff test sim clean
+.PHONY: all rtl check signoff test sim crossings clean
 
 all: rtl
 
@@ -33,6 +33,13 @@ test: all check
 
 sim: all
 	signoff sim signoff/pesca.toml trim --corner tt
+
+# tuning, keying, trim and idle at the crossing corners of tools/crossings.toml, not run by CI
+CROSSING_CORNERS ?=
+CROSSING_BENCHES ?=
+crossings: all
+	tclsh tools/crossings.tcl $(if $(CROSSING_CORNERS),-corners "$(CROSSING_CORNERS)") \
+	    $(if $(CROSSING_BENCHES),-benches "$(CROSSING_BENCHES)")
 
 clean:
 	rm -rf build

@@ -90,7 +90,13 @@ logic flow, and the area rows for the drawn core and bank. signoff/pending lists
 ```
 make test    # build, run the project's tests, sign off every configuration, print signoff/pending
 make sim     # search the bank code on the transistor transmitter at typical
+make crossings  # tuning, keying, trim and idle at the crossing corners, outside CI
 ```
+
+`make crossings` runs each bench once at every corner of tools/crossings.toml, which adds the
+crossings of process, supply, temperature and passives to the specification's corners, and writes
+every figure, row verdict and failure to build/crossings/results.tsv. `CROSSING_CORNERS` and
+`CROSSING_BENCHES` narrow it (`make crossings CROSSING_CORNERS=ss_hot CROSSING_BENCHES=idle`).
 
 `make sim` prints the calibrated code, the carrier and the loop current. Both commands need
 ngspice with its Icarus Verilog co-simulation library, Icarus Verilog, tclsh, the sky130A PDK under
