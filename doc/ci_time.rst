@@ -2,41 +2,97 @@ CI time
 =======
 
 The CI time is set by the transient benches of the whole transmitter, each run on one ngspice
-thread. The rates below were read from the run folders of single-bench schematic runs
-(``signoff sim signoff/pesca.toml BENCH --corner CORNER --samples 0``) of 2026-12-23, with the
-circuits of commit 8abdecd and four to seven such runs sharing the eight cores.
+thread. The tuning and trim benches measure a settled carrier, so they start the transmitter
+enabled from its operating point and kick the tank with 0.6 pC at 1 ns, which brings the carrier
+near its settled amplitude at once. Only the keying bench simulates start-up, because its rise
+rows are timed from a 10 mV imbalance at the pin edge.
+
+Records
+-------
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time per run
-     - Wall time per run
-   * - tuning (12 codes of 62 ns)
-     - 0.744 us
-     - 7.8 min (slow), 8.7 min (tt), 9.3 min (fast)
-   * - keying
-     - 1.6 us
-     - 9.0 min (slow), 10.8 min (fast)
+     - Record per run
+     - Measuring window
+   * - tuning
+     - 10 codes of 30 ns, codes 0 and 63 of 38 ns (30 ns in a mismatch sample)
+     - 15 to 30 ns, prescaler periods from 5 ns
+   * - trim
+     - six or seven search runs of 30 ns, and the final code again to 60 ns
+     - carrier 15 to 30 ns, loop current 45 to 60 ns
    * - cosim
-     - 1.02 us
-     - 17.8 min (tt)
-   * - trim (six search runs of 60 ns)
-     - 0.36 us
-     - 4.9 min (tt)
+     - 0.98 us at a 5 ps maximum step
+     - the two 8-cycle windows of the logic
+   * - keying
+     - 1.6 us at a 5 ps maximum step
+     - the whole record
    * - drift
-     - two operating temperatures
-     - 1.3 min (tt)
+     - two runs of 50 ns
+     - 35 to 50 ns
    * - noise
-     - .noise at one frequency
-     - 0.7 min (tt)
+     - 50 ns and .noise at one frequency
+     - 35 to 50 ns
    * - idle
      - 0.3 us at a 1 ns step
-     - under 0.1 min (fast)
+     - 200 to 300 ns
 
-One tuning run gives 10.5 to 12.5 CPU minutes per simulated microsecond for the transmitter with
-its bench's kit cells, above the 4 to 8 of the first estimate. The tuning deck takes at most 2 ps per time step to resolve the 0.18 % steps at the
-carry codes, which is why it runs slower per microsecond than the keying deck at 5 ps.
+The tuning and trim decks keep a 2 ps maximum step, which the 0.18 % steps at the carry codes need.
+After the kick the envelope is flat within 0.1 % from about 5 ns at tt and 14 ns at slow, but the
+carrier frequency still settles with a time constant of about 4 ns. At tt a window of 5 to 20 ns
+reads 0.08 % low, and one of 15 to 30 ns reads within 0.01 % of the settled value. Every window is
+therefore checked twice: the envelope must be flat within 3 % and the frequencies of the two halves
+must agree within 0.05 %, so a record that is too short fails. The loop current settles with a time
+constant of about 11 ns at tt, which is why only the final trim code runs to 60 ns, with the halves
+of its window agreeing within 0.1 %.
+
+The prescaler starts from an arbitrary state and may count 17 in its first period after the kick.
+The division is counted from 5 ns on, over at least three periods. Mismatch samples judge only the
+tuning steps, so their decks leave out the prescaler record (the deck reads ``MC_MM_SWITCH``) and
+their post prints no division (it reads ``SIGNOFF_SEED``).
+
+A cosim record at a 10 ps step read the carrier 0.17 % low and moved the second count from 36 to
+37, while 5 ps moved the carrier by 0.04 % and left both counts as at 2 ps.
+
+CPU time per run
+----------------
+
+The times below are the user and system time of ``signoff sim signoff/pesca.toml BENCH --corner
+CORNER --samples 0 -j 1`` on the schematic circuits of commit d8c5567, measured with ``time`` on
+2026-12-24 while other simulations shared the eight cores. Every pair was run on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Before
+     - After
+     - Figures
+   * - tuning, tt
+     - 7.6 min (12 codes of 62 ns)
+     - 3.8 min
+     - every f_cN_ghz within 0.006 %, steps within 0.0003 points, division 16
+   * - tuning, slow
+     -
+     - 3.6 min
+     - every code oscillates, code 63 at 2.1447 GHz
+   * - tuning, fast
+     -
+     - 3.9 min
+     - code 63 at 2.3554 GHz
+   * - tuning, slow mismatch sample
+     -
+     - 3.7 to 4.2 min (file times of the run folders)
+     - no prescaler record
+   * - trim, tt
+     - 4.0 min (six runs of 60 ns)
+     - 3.1 min
+     - same code, carrier within 0.005 %, loop current within 0.05 %
+   * - cosim, tt
+     - 13.2 min (2 ps to 1.02 us)
+     - 6.4 min
+     - same codes and counts, carrier within 0.04 %
 
 Whole run
 ---------
@@ -49,16 +105,16 @@ Whole run
      - CPU minutes
    * - tuning
      - 3 corners and 3 x 5 mismatch samples
-     - 140 to 168
+     - about 70
    * - keying
      - 3 corners
      - 27 to 33
-   * - cosim
-     - tt
-     - 18
    * - trim
      - 3 corners
-     - 15
+     - about 10 (3.1 at tt)
+   * - cosim
+     - tt
+     - 6.4
    * - noise and drift
      - 3 corners each
      - 6
@@ -69,11 +125,9 @@ Whole run
      - once
      - 1
 
-The sum is 210 to 240 CPU minutes, so a run on eight cores takes at least 27 to 30 minutes, and
-the 18 minutes of the cosim run are its longest single run. The calibration bench of the model,
-the logic flow and the drawn blocks are not built yet and will add to this.
-
-The CI run of 2026-12-23 on commit fd01c5a (``bash .ci/run`` in a clean clone, with one more
-single-bench run sharing the cores for its first 14 minutes) took 39 min 23 s of wall time and
-238 CPU minutes. Its tuning runs took 10 to 11 minutes each with every core busy, and the cosim run
-started only after them, 21 minutes into the run, so it set the end.
+The sum is about 125 CPU minutes, so a run on eight cores takes at least 16 minutes. The keying
+runs, at 9 to 11 minutes of wall time each, are now the longest single runs. The tuning, trim and cosim figures
+of this table were measured on 2026-12-24, and the keying, noise, drift and idle figures are those
+of the CI run of 2026-12-23 on commit fd01c5a, which took 39 min 23 s of wall time and 238 CPU
+minutes before the records were shortened. The calibration bench of the model, the logic flow and
+the drawn blocks are not built yet and will add to this.

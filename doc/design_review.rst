@@ -103,5 +103,6 @@ every corner with the mismatch samples.
      - moderate
      - The rate of one tuning run is measured and the CI table rebuilt (CI time).
      - the CI wall time at every landing
-     - Measured. One tuning run takes 7.8 to 9.3 minutes, and the table is rebuilt in CI time.
-       The wall time of each CI run is recorded with its landing.
+     - Measured. One tuning run took 7.8 to 9.3 minutes, and 3.6 to 3.9 CPU minutes since its
+       records were shortened. The table is rebuilt in CI time. The wall time of each CI run is
+       recorded with its landing.

@@ -53,7 +53,9 @@ weak inversion, so the negative conductance at code 63 barely exceeds the tank's
 oscillation grows with a time constant of about 6 ns. Widening the pairs enough to restore the
 current would add an estimated 0.7 pF per side and pull the top of the band below the specification's
 2.5235 GHz. No fix is made yet. The rows that miss at slow stay listed as pending with their
-figures.
+figures. The tuning bench now kicks the tank near its settled amplitude, so it measures every code
+at slow (code 63 at 2.1447 GHz with the circuit of commit d8c5567), and the slow start-up is judged
+by the keying rows alone.
 
 Start-up kick shorted by the hold switches
 ------------------------------------------
@@ -62,6 +64,8 @@ At slow the enable pin is only at 0.69 V when the benches placed their 8 fC kick
 after the enable source's edge), so the hold switches still tied both tank nodes to vdd and shorted
 it. The oscillation then grew from a residue of about 0.2 uV and was still growing in the tuning
 bench's window, where the carrier read 0.23 % low at code 32 against its settled value, because the
-frequency moves with the swing at slow. The tuning, noise and drift benches now place the kick at
-4 ns, and the trim bench at 8 ns with a check that the envelope is settled within 3 % over its
-measuring window. The keying bench keeps its kicks at the pin edges, as its rows define.
+frequency moves with the swing at slow. The noise and drift benches now place the kick at 4 ns.
+The tuning and trim benches start enabled from the operating point, where the hold switches are
+open, and kick the tank with 0.6 pC at 1 ns. They check that the envelope is settled within 3 %
+and the frequency within 0.05 % over their measuring window. The keying bench keeps its kicks at
+the pin edges, as its rows define.
