@@ -171,7 +171,7 @@ proc trim::simulate {code} {
 
 # Carrier frequency of one run. The carrier must be settled over the
 # window, in envelope and in frequency, because frequency moves with swing
-# and with the bank's bias nodes.
+# and goes on settling after the envelope is flat.
 proc trim::carrier {wave} {
     variable window_from
     variable window_to

@@ -297,8 +297,7 @@ proc measure::check_envelope {times values from to span limit_pct} {
 }
 
 # Fails when the two halves of [from, to] read frequencies more than
-# limit_pct apart. The envelope can be flat while bias nodes still pull the
-# carrier.
+# limit_pct apart. The envelope can be flat while the carrier still moves.
 proc measure::check_drift {times values from to level hysteresis minimum_cycles limit_pct} {
     set middle [expr {($from + $to) / 2.0}]
     set early [frequency $times $values $from $middle $level $hysteresis $minimum_cycles]
