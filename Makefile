@@ -6,7 +6,7 @@ RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-core layout-bank plots check signoff test sim clean
+.PHONY: all rtl layout layout-core layout-bank plots check signoff test sim crossings clean
 
 all: rtl layout
 
@@ -56,6 +56,13 @@ test: all check
 
 sim: all
 	signoff sim signoff/pesca.toml trim --corner tt
+
+# tuning, keying, trim and idle at the crossing corners of tools/crossings.toml, not run by CI
+CROSSING_CORNERS ?=
+CROSSING_BENCHES ?=
+crossings: all
+	tclsh tools/crossings.tcl $(if $(CROSSING_CORNERS),-corners "$(CROSSING_CORNERS)") \
+	    $(if $(CROSSING_BENCHES),-benches "$(CROSSING_BENCHES)")
 
 clean:
 	rm -rf build
