@@ -1,4 +1,4 @@
-start-up of the gate bias networks from both rails
+start-up of the gate bias networks from both rails, and the tails they leave
 .include ../spice/pesca_tx.spice
 .include pesca_fixture.spice
 
@@ -36,6 +36,9 @@ set low_plot = $curplot
 alterparam rail = 1
 reset
 save xdut.xtx.xosc.bias xdut.xtx.xdriver.nbias xdut.xtx.bias_drv
+save @m.xdut.xtx.xkeying.xto1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtx.xkeying.xto1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xtx.xkeying.xtd1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtx.xkeying.xtd1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xtx.xkeying.xto1.msky130_fd_pr__nfet_01v8[id]
 tran 5p 30n 0 5p
 meas tran core_high avg v(xdut.xtx.xosc.bias) from=25n to=30n
 meas tran nbias_high avg v(xdut.xtx.xdriver.nbias) from=25n to=30n
@@ -46,6 +49,22 @@ let nbias_step = abs(nbias_high - {$low_plot}.nbias_low)
 let pbias_step = abs(pbias_high - {$low_plot}.pbias_low)
 let larger = (core_step + nbias_step + abs(core_step - nbias_step)) / 2
 let spread = 1e3 * (larger + pbias_step + abs(larger - pbias_step)) / 2
+* tail headroom and oscillator current, settled
+meas tran osc_vds avg @m.xdut.xtx.xkeying.xto1.msky130_fd_pr__nfet_01v8[vds] from=25n to=30n
+meas tran osc_vdsat avg @m.xdut.xtx.xkeying.xto1.msky130_fd_pr__nfet_01v8[vdsat] from=25n to=30n
+meas tran driver_vds avg @m.xdut.xtx.xkeying.xtd1.msky130_fd_pr__nfet_01v8[vds] from=25n to=30n
+meas tran driver_vdsat avg @m.xdut.xtx.xkeying.xtd1.msky130_fd_pr__nfet_01v8[vdsat] from=25n to=30n
+meas tran osc_unit avg @m.xdut.xtx.xkeying.xto1.msky130_fd_pr__nfet_01v8[id] from=25n to=30n
+let osc_headroom = osc_vds - osc_vdsat
+let driver_headroom = driver_vds - driver_vdsat
+let tail_headroom_mv = 1e3 * (osc_headroom + driver_headroom - abs(osc_headroom - driver_headroom)) / 2
+let osc_tail_ma = 5e3 * osc_unit
+echo "osc_tail_vds = $&osc_vds"
+echo "osc_tail_vdsat = $&osc_vdsat"
+echo "driver_tail_vds = $&driver_vds"
+echo "driver_tail_vdsat = $&driver_vdsat"
+echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "osc_tail_ma = $&osc_tail_ma"
 echo "core_bias_v = $&core_high"
 echo "driver_nbias_v = $&nbias_high"
 echo "driver_pbias_v = $&pbias_high"
