@@ -53,11 +53,30 @@ foreach code 0 63
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     wrdata tuning_c{$code}.txt vd
   else
-    save xdut.xtx.outp xdut.xtx.outn div
+    save xdut.xtx.outp xdut.xtx.outn div vdd xdut.xtx.tail_osc xdut.xtx.xosc.gate1 xdut.xtx.xosc.gate2
+    save xdut.xtx.xbank.sp0 xdut.xtx.xbank.sp1 xdut.xtx.xbank.sp2 xdut.xtx.xbank.sp3 xdut.xtx.xbank.sp4 xdut.xtx.xbank.sp5
+    save xdut.xtx.xbank.sn0 xdut.xtx.xbank.sn1 xdut.xtx.xbank.sn2 xdut.xtx.xbank.sn3 xdut.xtx.xbank.sn4 xdut.xtx.xbank.sn5
+    save xdut.xtx.xbank.g0 xdut.xtx.xbank.g1 xdut.xtx.xbank.g2 xdut.xtx.xbank.g3 xdut.xtx.xbank.g4 xdut.xtx.xbank.g5
     tran 2p 38n 4n 2p
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     let vdiv = v(div)
     wrdata tuning_c{$code}.txt vd vdiv
+
+    * largest voltage across a gate oxide, bank switches and pair devices
+    let bank_oxide = 0
+    foreach bit 0 1 2 3 4 5
+      let plate_p = vecmax(abs(v(xdut.xtx.xbank.sp{$bit}) - v(xdut.xtx.xbank.g{$bit})))
+      let plate_n = vecmax(abs(v(xdut.xtx.xbank.sn{$bit}) - v(xdut.xtx.xbank.g{$bit})))
+      let bank_oxide = (bank_oxide + plate_p + abs(bank_oxide - plate_p)) / 2
+      let bank_oxide = (bank_oxide + plate_n + abs(bank_oxide - plate_n)) / 2
+    end
+    let pair_oxide = vecmax(abs(v(xdut.xtx.outp) - v(xdut.xtx.outn)))
+    foreach across v(xdut.xtx.xosc.gate1)-v(xdut.xtx.outp) v(xdut.xtx.xosc.gate1)-v(xdut.xtx.tail_osc) v(xdut.xtx.xosc.gate2)-v(xdut.xtx.outn) v(xdut.xtx.xosc.gate2)-v(xdut.xtx.tail_osc) v(vdd)-v(xdut.xtx.outn) v(vdd)-v(xdut.xtx.outp)
+      let device = vecmax(abs($across))
+      let pair_oxide = (pair_oxide + device + abs(pair_oxide - device)) / 2
+    end
+    echo "bank_oxide_c{$code}_v = $&bank_oxide"
+    echo "pair_oxide_c{$code}_v = $&pair_oxide"
   end
   destroy all
 end
