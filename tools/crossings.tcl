@@ -1,7 +1,7 @@
 namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config tools/crossings.toml
-    variable corners {slow ff_low_vdd_hot ff_cold_low_passives ss_hot ss_cold_low_passives
+    variable corners {ss_cold_low_passives ff_low_vdd_hot ff_cold_high_passives ss_hot
         ff_hot_high_passives}
     variable benches {tuning keying trim idle}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
