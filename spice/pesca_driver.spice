@@ -3,8 +3,8 @@
 * complementary branches
 xmn1 loopp gaten1 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xmn2 loopn gaten2 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmp1 loopp gatep1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38  $ 1.2 ma at slow, and into triode where it would carry more
-xmp2 loopn gatep2 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+xmp1 loopp gatep1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38  $ 0.18 um leaks about a third of 0.15 um while disabled
+xmp2 loopn gatep2 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 
 * gates coupled from the tank
 xcn1 inp gaten1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 4x the gate
@@ -21,8 +21,8 @@ xrp2 gatep2 bias vss sky130_fd_pr__res_high_po w=0.69 l=8
 * pmos can carry about 1.6 times its half of the tail at every corner and sits
 * at the edge of triode, where a fixed bias put it in deep triode at fast and
 * shunted the loop with about 60 ohm.
-xpd bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xph bias key vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ pmos gates to vdd while key is low
+xpd bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.18 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xph bias key vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ pmos gates to vdd while key is low
 xra vdd nbias vss sky130_fd_pr__res_high_po w=0.69 l=0.8
 xrb nbias bias_foot vss sky130_fd_pr__res_high_po w=0.69 l=9.2
 xmf bias_foot key vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -52,8 +52,14 @@ xs2p sw2p b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd
 xs2n sw2n b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * damping pull-downs
-xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64  $ about 20 ohm, near critical damping of the loop with its capacitors; a harder short lets the loop current circulate for l/r
-xmd2 loopn damp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64
+xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ about 20 ohm, near critical damping of the loop with its capacitors; a harder short lets the loop current circulate for l/r
+xmd2 loopn damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+
+* The pull-downs need about 0.3 ns at slow to empty the loop capacitors, and
+* saturated they do not damp the loop, so a gate of about 50 ohm across the
+* terminals takes the loop's energy meanwhile.
+xmdn loopp damp loopn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdp loopp key loopn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * wire load estimate
 cwp loopp vss 15f
