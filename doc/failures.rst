@@ -120,3 +120,15 @@ After the driver change, the on/off ratio at slow fell to 30.4 dB. The loop curr
 12 mA for about 0.5 ns after each data fall, while the edge passed through the nand gate and two
 inverters to damp, and over a 500 ns bit that alone gives about -30 dB. Damp is now the nand output
 itself, sized to drive the two pull-downs, and key comes one inverter after it.
+
+Carry steps of the drawn bank
+-----------------------------
+
+With the bank drawn and extracted, the tuning bench at slow measured a step of 0.427 % from code 15
+to 16 (limit 0.4 %), and the bank's own bench put its largest carry at 1.61 units of the step from
+code 0 to 1 (1.79 at fast). An AC run of the extracted bank, one bit at a time, gave bit 0 about 9 %
+less step per unit than the others, because it carries a whole switch, resistor and wire for its one
+unit. With every bit's unit equal, the carries were still 1.3 to 1.95 units, because the small bits
+lose part of their step when they are on together. The plates of bits 0, 1 and 2 are now 2.2, 2.1
+and 2.1 um wide (all 2 um long, because a longer plate breaks the spacing to the next row's metal3),
+and the carries lie between 0.76 and 1.12 units at slow and fast.

@@ -2,6 +2,12 @@
 set fixed_mim 6
 set fixed_mos 4
 
+# unit plate width of each bit (all are 2 um long), kept equal to the bit's units in the schematic
+# Bit 0 carries a whole switch, resistor and wire for one unit, and the small
+# bits lose part of their step when they are on together, so their plates are
+# wider than 2 um to keep every carry near one unit.
+set plates {2.2 2.1 2.1 2 2 2}
+
 set pitch_x 5.6
 set pitch_y 3.6
 set axis [expr {8.5 * $pitch_x}]
@@ -101,6 +107,9 @@ proc label_port {name layer x y} {
 
 # device cells
 set unit_cell [gen sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}]
+foreach side [lsort -unique -real $plates] {
+    set plate_cell($side) [gen sky130_fd_pr__cap_mim_m3_1 [list w $side l 2]]
+}
 set fixed_cell [gen sky130_fd_pr__cap_mim_m3_1 [list w $fixed_mim l $fixed_mim]]
 set mos_cap_cell [gen sky130_fd_pr__nfet_01v8 [list w $fixed_mos l 1 nf 1 guard 0 topc 0]]
 set resistor_cell [gen sky130_fd_pr__res_high_po_0p35 {w 0.35 l 27.3 guard 0}]
@@ -116,13 +125,22 @@ foreach width {2 4 8} {
 
 # unit array: capm centres on the pitch grid, the bottom plate contact on the outer side of each half
 proc unit {column row} {
-    global unit_cell pitch_x pitch_y
+    global unit_cell plate_cell plates pitch_x pitch_y plan
     set x [expr {$column * $pitch_x}]
     set y [expr {$row * $pitch_y}]
+    set cell $unit_cell
+    set bit -1
+    if {$row >= 1 && $row <= 8 && $column >= 1 && $column <= 16} {
+        set outward [expr {$column <= 8 ? 8 - $column : $column - 9}]
+        set bit [lindex $plan $outward [expr {$row - 1}]]
+    }
+    if {$bit >= 0} {
+        set cell $plate_cell([lindex $plates $bit])
+    }
     if {$column <= 8} {
-        place $unit_cell [expr {$x - 0.73}] $y h
+        place $cell [expr {$x - 0.73}] $y h
     } else {
-        place $unit_cell [expr {$x + 0.73}] $y
+        place $cell [expr {$x + 0.73}] $y
     }
 }
 for {set column 0} {$column < 18} {incr column} {

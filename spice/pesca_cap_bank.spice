@@ -6,8 +6,8 @@ xmcp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xmcn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 0, 1 unit
-xcp0_0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn0_0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcp0_0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2  $ wider plates on bits 0 to 2, which lose part of their step to their own wires and to each other
+xcn0_0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2
 xms0 sp0 g0 sn0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ unshared diffusions in every bit, so each unit carries the same junction
 xrp0 sp0 bn0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ 25 kohm on every bit; a longer body's substrate capacitance shrinks the small bits
 xrn0 sn0 bn0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -17,10 +17,10 @@ xib0n g0 bn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xib0p g0 bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 1, 2 units
-xcp1_0 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp1_1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn1_0 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn1_1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcp1_0 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcp1_1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcn1_0 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcn1_1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xms1 sp1 g1 sn1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one finger, the kit's two-finger bin fails its parameter check at ff
 xrp1 sp1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn1 sn1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
@@ -30,14 +30,14 @@ xib1n g1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xib1p g1 bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2, 4 units
-xcp2_0 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp2_1 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp2_2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp2_3 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_0 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_1 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn2_3 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcp2_0 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcp2_1 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcp2_2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcp2_3 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcn2_0 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcn2_1 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcn2_2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
+xcn2_3 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xms2 sp2 g2 sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 xrp2 sp2 bn2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn2 sn2 bn2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
