@@ -27,6 +27,10 @@ xra vdd nbias vss sky130_fd_pr__res_high_po w=0.69 l=0.8
 xrb nbias bias_foot vss sky130_fd_pr__res_high_po w=0.69 l=9.2
 xmf bias_foot key vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
+* The tank rings on for about 0.7 ns after its tail stops and keeps driving
+* the coupled gates, so the tank is shorted too while key is low.
+xmq inp key inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 * loop resonating capacitors
 xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
 xcrn loopn vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
