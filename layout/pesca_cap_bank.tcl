@@ -5,8 +5,10 @@ set fixed_mos 4
 # unit plate width of each bit (all are 2 um long), kept equal to the bit's units in the schematic
 # Bit 0 carries a whole switch, resistor and wire for one unit, and the small
 # bits lose part of their step when they are on together, so their plates are
-# wider than 2 um to keep every carry near one unit.
-set plates {2.2 2.1 2.1 2 2 2}
+# wider than 2 um to keep every carry near one unit. Bit 5 is a little wider
+# because switching the loop capacitors with it at code 32 raises the carrier
+# by about 0.1 % at fast.
+set plates {2.2 2.1 2.1 2 2 2.03}
 
 set pitch_x 5.6
 set pitch_y 3.6

@@ -113,70 +113,70 @@ xib4n g4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xib4p g4 bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 5, 32 units
-xcp5_0 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_1 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_2 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_3 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_4 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_5 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_6 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_7 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_8 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_9 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_10 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_11 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_12 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_13 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_14 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_15 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_16 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_17 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_18 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_19 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_20 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_21 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_22 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_23 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_24 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_25 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_26 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_27 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_28 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_29 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_30 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcp5_31 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_0 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_1 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_2 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_3 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_4 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_5 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_6 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_7 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_8 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_9 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_10 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_11 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_12 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_13 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_14 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_15 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_16 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_17 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_18 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_19 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_20 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_21 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_22 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_23 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_24 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_25 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_26 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_27 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_28 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_29 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_30 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcn5_31 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcp5_0 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_1 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_2 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_3 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_4 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_5 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_6 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_7 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_8 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_9 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_10 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_11 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_12 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_13 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_14 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_15 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_16 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_17 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_18 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_19 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_20 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_21 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_22 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_23 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_24 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_25 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_26 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_27 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_28 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_29 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_30 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcp5_31 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_0 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_1 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_2 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_3 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_4 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_5 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_6 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_7 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_8 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_9 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_10 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_11 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_12 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_13 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_14 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_15 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_16 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_17 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_18 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_19 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_20 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_21 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_22 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_23 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_24 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_25 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_26 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_27 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_28 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_29 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_30 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
+xcn5_31 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
 xms5 sp5 g5 sn5 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56
 xrp5 sp5 bn5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xrn5 sn5 bn5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
