@@ -80,9 +80,9 @@ every corner with the mismatch samples.
      - moderate
      - Short tail devices, imbalance placed at the edge.
      - rise_enable and rise_data at slow
-     - Open. The imbalance is placed at the pin edges, and the rises at slow with code 63 are
-       94.8 ns and 83.1 ns. The cause is the starved oscillator stack, not the gate line, and
-       the rows are pending.
+     - Met. The gate line now settles within 3 ns of the edge at slow (R12 below), and the rises
+       at slow with code 63 are about 10 ns after enable and 11 ns after data (Results in the
+       README).
    * - R9
      - The diode branch sinks 0.4 mA while disabled once iref comes from a PMOS source.
      - moderate
@@ -106,3 +106,175 @@ every corner with the mismatch samples.
      - Measured. One tuning run took 7.8 to 9.3 minutes, and 3.6 to 3.9 CPU minutes since its
        records were shortened. The table is rebuilt in CI time. The wall time of each CI run is
        recorded with its landing.
+
+Review of the first schematic
+-----------------------------
+
+The first whole schematic was read as netlists and waveforms by one fresh reviewer. Its findings
+follow in the same form. Their figures come from single-bench runs
+(``signoff sim signoff/pesca.toml BENCH --corner CORNER --samples 0``) of 2026-12-24 with the core
+and the bank drawn and extracted, on the commits named, unless a row says otherwise. R17 concerns
+the calibration logic and stays open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - The DC-coupled complementary stack needs 1.78 V at ss, 1.62 V, 0 C. The tail sits at 40 to
+       50 mV, code 63 does not start within 60 ns, and the rises take 83 to 95 ns.
+     - serious
+     - The NMOS pair is cross-coupled through MIM with its gates biased from a poly divider at
+       0.8 vdd, the PMOS pair stays DC cross-coupled and sets the common mode, and the coupled
+       gates are held at vdd while key is low. The reference switch, the gate-line transmission
+       gate and the bench's bias source were widened for slow (Design failures).
+     - tuning, keying and trim rows at slow; the bias bench's rows tail_headroom, osc_tail and
+       bias_startup
+     - Met. At slow the oscillator's tail has 0.46 V of Vds against 0.09 V of Vdsat, the
+       driver's 0.36 V against 0.09 V, and the oscillator current is 1.66 mA (1.90 mA at tt,
+       2.11 mA at fast). Code 63 starts at every corner.
+   * - R13
+     - The loop's 26 x 26 um shunt MIM resonates the loop away from the calibrated carrier at
+       slow and fast, and the weak driver gives 3.09 mA at slow.
+     - serious
+     - A fixed 23.5 x 23.5 um MIM per terminal and four MIMs switched by code bits 2 to 5,
+       about 10 fF per code, so the calibrated code carries the MIM corner to the loop.
+     - loop_current at slow, and the crossing of slow transistors with low MIM (Crossings)
+     - Met. The trim bench finds code 13 at slow with about 10 mA rms in the loop.
+   * - R14
+     - The CI would take about 50 minutes on 8 cores with the model, the flow and the drawn
+       blocks.
+     - serious
+     - The tuning and trim benches start enabled and kick the tank near its settled amplitude,
+       and check that the envelope and the frequency are settled in their windows. The cosim
+       deck runs at a 5 ps step (CI time).
+     - the CI wall time of every landing
+     - Recorded in CI time.
+   * - R15
+     - The idle bench held code 63, where the logic leaves code 0 while disabled.
+     - minor
+     - The idle bench holds code 0.
+     - idle_current at fast
+     - Met, 1.37 uA at fast.
+   * - R16
+     - An off bank switch sees 2.41 V between its gate and its middle nodes at fast and code 0.
+     - moderate
+     - Not changed. The tuning bench prints the largest gate-oxide voltage at both ends of the
+       band. The reason is given below the table.
+     - bank_oxide_c0_v and pair_oxide_c0_v of the tuning bench
+     - Recorded. 2.38 V on the bank switches and 1.11 V on the pair devices at fast and code 0,
+       2.00 V and 1.03 V at code 63 (tuning at fast on commit e4a404f).
+   * - R17
+     - A window in which div stops reads the previous window's count.
+     - moderate
+     - A window with no div edge must read as a count of 0.
+     - a case of the model's self-checking bench
+     - Open, with the calibration logic and its bench.
+
+The off bank switch at code 0 holds its middle nodes at vdd through 25 kohm, and the tank swing
+reaches them through the unit MIM, so its gate oxide sees vdd plus about 0.4 V at the peaks of the
+carrier. Biasing the middle nodes of an off bit nearer vdd/2 would take a divider on every bit,
+which draws current while disabled, or a supply that the block does not have. The figure is
+therefore recorded and not fixed. It is the peak of a 2.4 GHz swing on the drain side of an off
+device, not a DC stress, and it stays within 2.0 V from code 63 on.
+
+Review of revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R18
+     - With the PMOS pair AC-coupled, two current sources stand in series and nothing fixes the
+       tank common mode.
+     - serious
+     - The NMOS pair is the coupled one, and the DC cross-coupled PMOS pair sets the common mode.
+     - tail_headroom and osc_tail at every corner
+     - Met. The tank's common mode settles at about 0.71 V at slow and 1.33 V at fast.
+   * - R19
+     - At enable the falling tank carries the coupled gates below cut-off, and the bias recovers
+       in about 29 ns.
+     - serious
+     - The coupled gates are held at vdd while key is low, and the divider is about 0.7 kohm with
+       a 30 x 30 um MIM on its node.
+     - rise_enable and rise_data at slow
+     - Met. A first divider of about 3 kohm still let the gates fall to 0.86 V, and code 63 took
+       33 ns to start (Design failures).
+   * - R20
+     - The driver's clauses contradict each other, and as a weak current source it gives about
+       2.3 mA in the crossing of slow transistors with low MIM.
+     - serious
+     - The driver keeps its tail. Both its NMOS and PMOS gates are coupled from the tank, the
+       NMOS gates biased at 0.85 vdd and the PMOS gates from a diode fed by one reference unit, so
+       each PMOS can carry about 1.6 times its half of the tail and sits at the edge of triode.
+     - loop_current, and the crossings
+     - Met. The loop's common mode sits at 1.36 V at slow and 1.68 V at fast, with 0.26 V and
+       0.29 V across the PMOS devices.
+   * - R21
+     - A self-bias through the loop terminals fights the damp clamp with about 2 mA per branch.
+     - serious
+     - The driver's bias never reaches the loop terminals. While key is low its string is open,
+       the PMOS gates are pulled to vdd and the loop is clamped to vss.
+     - idle_current, active_power, rise_data
+     - Met. 1.37 uA while disabled at fast.
+
+Review of the changes beyond revision 2
+---------------------------------------
+
+One fresh reviewer read the specification, revision 2 and the changes made while building it (the
+coupled gates of the driver's PMOS and their mirrored bias, damp taken from the key gate, the
+switched loop MIM). It worked cases in its own ngspice decks with the extracted core and bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R22
+     - The on/off ratio at slow has 0.2 to 0.5 dB of margin. Loop current stays above 1 mA for
+       0.66 to 0.78 ns after the data edge, and each 0.1 ns of it costs about 0.6 dB.
+     - moderate
+     - The nand's data input was narrowed, the gate line and the driver's PMOS bias are released
+       harder, the loop gets a damping gate across its terminals, and the tank is shorted while
+       key is low.
+     - on_off at every corner
+     - See Results in the README. The keying bench at slow on commit ffd0627 gave 30.5 dB, before the tank was shorted.
+   * - R23
+     - The bank's step from code 15 to 16 at slow is 0.415 to 0.424 %, over the 0.4 % limit.
+     - moderate
+     - Wider plates on bank bits 0 to 2 and bit 5 (Design failures, carry steps).
+     - step_max and step_max_mismatch at slow
+     - See Results in the README.
+   * - R24
+     - About 1 mm of off channel does not keep the disabled current under 5 uA. One 60 um
+       pfet_01v8 at 0.15 um leaks 1.51 uA at fast.
+     - minor
+     - The driver's PMOS devices and their diode are 0.18 um long.
+     - idle_current at fast
+     - Met, 1.37 uA (4.37 uA before).
+   * - R25
+     - Figures quoted for the schematic hold only with the extracted core and bank, because the
+       drawn blocks carry their wiring in place of the estimates.
+     - minor
+     - Every figure names the netlists it comes from, and the extraction is rebuilt before each
+       run.
+     - this document and the README
+     - Done.

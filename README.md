@@ -90,8 +90,8 @@ logic flow, and the area rows for the drawn core and bank. signoff/pending lists
 ```
 make test    # build, run the project's tests, sign off every configuration, print signoff/pending
 make sim     # search the bank code on the transistor transmitter at typical
-make layout  # draw the capacitor bank into build/gds/pesca_cap_bank.gds (Magic)
-make plots   # picture of the drawn bank, doc/pesca_cap_bank.png (KLayout)
+make layout  # draw the core and the bank into build/gds/ (Magic)
+make plots   # pictures of both layouts in doc/ (KLayout)
 make crossings  # tuning, keying, trim and idle at the crossing corners, outside CI
 ```
 
@@ -110,10 +110,10 @@ signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 | Block | File | Contents |
 |---|---|---|
-| pesca_osc_core | spice/pesca_osc_core.spice | NMOS and PMOS cross-coupled pairs, PMOS hold switches on the tank |
+| pesca_osc_core | spice/pesca_osc_core.spice | DC cross-coupled PMOS pair, NMOS pair cross-coupled through MIM with its poly gate bias, switches that hold the coupled gates and the tank at vdd |
 | pesca_cap_bank | spice/pesca_cap_bank.spice | fixed centring capacitance and 63 MIM units in six binary bits, each with its switch, gate driver and poly bias resistors |
-| pesca_keying | spice/pesca_keying.spice | 0.4 mA reference branch with its enable switch, 1:5 tails for the oscillator and the driver, transmission gate on the mirror gate line, hold_n and damp logic |
-| pesca_driver | spice/pesca_driver.spice | complementary branches DC-coupled to the tank, MIM capacitors that resonate the loop, damping pull-downs |
+| pesca_keying | spice/pesca_keying.spice | 0.4 mA reference branch with its enable switch, 1:5 tails for the oscillator and the driver, one reference unit for the driver's PMOS bias, transmission gate on the mirror gate line, hold_n, key and damp logic |
+| pesca_driver | spice/pesca_driver.spice | complementary branches whose gates are coupled from the tank through MIM, their bias, MIM that resonates the loop (part of it switched by code bits 2 to 5), damping of the loop and the tank while key is low |
 | pesca_prescaler | spice/pesca_prescaler.spice | input buffer with a matched dummy, four TSPC divide-by-2 stages, output buffer |
 | pesca_tx | spice/pesca_tx.spice | top level with the coils and the loop of spice/pesca_passives.spice |
 | pesca_cal | rtl/pesca_cal.sv | calibration logic, with rtl/pesca_cal_cosim.sv as its d_cosim wrapper |
@@ -122,6 +122,8 @@ The benches are in benches/, and tools/pesca_measure.tcl is the zero-crossing co
 bench uses to measure a frequency.
 
 ## Layout
+
+The oscillator core and the capacitor bank are drawn, each by a short Magic script from the kit's device generators, and signoff/pesca.toml simulates the transmitter with both extracted. The coils and the loop stay lumped outside the drawn core. The core (layout/pesca_osc_core.tcl, signoff/pesca_osc_core.toml) has each pair in one finger row, interdigitated with a shorted dummy pair at each end, outp and outn on mirrored metal4 straps, and the coupling capacitors and gate resistors outside the straps. Its own configuration checks DRC and LVS and the tail current of a kit mirror (benches/core.sp).
 
 The capacitor bank is drawn by layout/pesca_cap_bank.tcl from Magic's sky130 device generators.
 Its own configuration, signoff/pesca_cap_bank.toml, checks DRC and LVS, plants an open unit
