@@ -132,3 +132,17 @@ unit. With every bit's unit equal, the carries were still 1.3 to 1.95 units, bec
 lose part of their step when they are on together. The plates of bits 0, 1 and 2 are now 2.2, 2.1
 and 2.1 um wide (all 2 um long, because a longer plate breaks the spacing to the next row's metal3),
 and the carries lie between 0.76 and 1.12 units at slow and fast.
+
+On/off margin lost to the tank short
+------------------------------------
+
+A short ngspice deck of the schematic driver and keying with the extracted core and bank, at slow
+and code 63, gave 32.0 dB of on/off ratio with a PMOS that shorts the tank while key is low, against
+31.6 dB without it, so the short was kept (xmq of the driver). The keying bench over its whole
+record disagrees. On the extracted core and bank it gave 30.50 dB at slow, 32.96 dB at tt and
+32.89 dB at fast without the short (``signoff sim signoff/pesca.toml keying`` on commit ffd0627),
+and 30.30 dB at slow and 30.81 dB at tt with it (the CI run of commit 5512557). The row is met at
+every corner, but with 0.3 dB of margin at slow. The short deck judged one data edge at one phase
+of the carrier, and the bench's edges fall at other phases, so the deck's gain was not a real one.
+Taking the short out again needs a whole CI run of its own and is left to the next change of the
+driver.
