@@ -97,6 +97,12 @@ CORNER --samples 0 -j 1`` on the schematic circuits of commit d8c5567, measured 
 Whole run
 ---------
 
+The CPU times below are the wall times of the run folders of the CI run of 2026-12-24 on commit
+5512557 (``bash .ci/run`` in a clean clone), taken from the files' times, with eight runs sharing
+the eight cores for most of it. That run simulated the core and the bank extracted, which holds
+about 500 wiring capacitors more than the schematic and made each run two to three times slower
+than the schematic runs above.
+
 .. list-table::
    :header-rows: 1
 
@@ -104,30 +110,36 @@ Whole run
      - Runs
      - CPU minutes
    * - tuning
-     - 3 corners and 3 x 5 mismatch samples
-     - about 70
+     - 3 corners and 3 x 5 mismatch samples, 12 to 13 min each
+     - 222
    * - keying
-     - 3 corners
-     - 27 to 33
+     - 3 corners, 26 to 31 min each
+     - 85
    * - trim
-     - 3 corners
-     - about 10 (3.1 at tt)
+     - 3 corners, 9 to 10 min each
+     - 28
    * - cosim
      - tt
-     - 6.4
+     - 22
    * - noise and drift
      - 3 corners each
-     - 6
+     - 21
+   * - bias
+     - 3 corners
+     - 3
    * - idle and the planted idle fault
      - fast
      - under 1
-   * - RTL build and the project's tests
+   * - drawn blocks (DRC, LVS, extraction, their benches and the layout fault)
+     - once each
+     - about 2
+   * - layout, RTL build and the project's tests
      - once
-     - 1
+     - about 1
 
-The sum is about 125 CPU minutes, so a run on eight cores takes at least 16 minutes. The keying
-runs, at 9 to 11 minutes of wall time each, are now the longest single runs. The tuning, trim and cosim figures
-of this table were measured on 2026-12-24, and the keying, noise, drift and idle figures are those
-of the CI run of 2026-12-23 on commit fd01c5a, which took 39 min 23 s of wall time and 238 CPU
-minutes before the records were shortened. The calibration bench of the model, the logic flow and
-the drawn blocks are not built yet and will add to this.
+That run took 67 minutes of wall time and 393 CPU minutes, over the aim of 30 minutes. Its keying
+and cosim runs started only after the tuning runs had taken the cores for about 25 minutes, and
+they set the end. Listing the keying and cosim benches first in signoff/pesca.toml (commit 703c255)
+did not change that, because signoff still started the tuning runs first. The sum of about 390 CPU
+minutes bounds a run on eight cores at about 50 minutes even with the best order. The tuning samples are the largest part, and
+shortening their extracted runs is the next step for the CI time.

@@ -103,9 +103,8 @@ every corner with the mismatch samples.
      - moderate
      - The rate of one tuning run is measured and the CI table rebuilt (CI time).
      - the CI wall time at every landing
-     - Measured. One tuning run took 7.8 to 9.3 minutes, and 3.6 to 3.9 CPU minutes since its
-       records were shortened. The table is rebuilt in CI time. The wall time of each CI run is
-       recorded with its landing.
+     - Measured. The CI run of commit 5512557 took 67 minutes and 393 CPU minutes, with the core
+       and the bank extracted, over the aim of 30 minutes (CI time).
 
 Review of the first schematic
 -----------------------------
@@ -155,7 +154,8 @@ the calibration logic and stays open with it.
        and check that the envelope and the frequency are settled in their windows. The cosim
        deck runs at a 5 ps step (CI time).
      - the CI wall time of every landing
-     - Recorded in CI time.
+     - Open. The records are shortened, but the extracted core and bank made every run two to three
+       times slower, and the CI run of commit 5512557 took 67 minutes (CI time).
    * - R15
      - The idle bench held code 63, where the logic leaves code 0 while disabled.
      - minor
@@ -256,13 +256,15 @@ switched loop MIM). It worked cases in its own ngspice decks with the extracted 
        harder, the loop gets a damping gate across its terminals, and the tank is shorted while
        key is low.
      - on_off at every corner
-     - See Results in the README. The keying bench at slow on commit ffd0627 gave 30.5 dB, before the tank was shorted.
+     - Met with little margin: 30.30 dB at slow, 30.81 dB at tt and 33.25 dB at fast in the CI
+       run of commit 5512557. The tank short lowered the figure (Design failures).
    * - R23
      - The bank's step from code 15 to 16 at slow is 0.415 to 0.424 %, over the 0.4 % limit.
      - moderate
      - Wider plates on bank bits 0 to 2 and bit 5 (Design failures, carry steps).
      - step_max and step_max_mismatch at slow
-     - See Results in the README.
+     - Met. The largest step at slow is 0.349 %, and 0.350 % over five samples, in the CI run of
+       commit 5512557.
    * - R24
      - About 1 mm of off channel does not keep the disabled current under 5 uA. One 60 um
        pfet_01v8 at 0.15 um leaks 1.51 uA at fast.

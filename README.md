@@ -30,60 +30,49 @@ sent.
 
 ## Results
 
-The table is spec/table.md of the CI run of 2026-12-23 on commit fd01c5a (`bash .ci/run` in a
-clean clone, SIGNOFF OPEN). Every figure comes from the schematic, as no block was drawn then. A row
-is worst over the tt, slow and fast corners, and the mismatch rows over five samples at each.
+The table comes from spec/table.md of the CI run of 2026-12-24 on commit 5512557 (`bash .ci/run`
+in a clean clone, 67 min of wall time and 393 CPU minutes on 8 cores). The oscillator core and the
+capacitor bank are simulated as extracted layouts, and the keying circuit, the driver, the
+prescaler and the kit cells of the benches from their netlists. A row is worst over the tt, slow
+and fast corners, and the mismatch rows over five samples at each. That run ended with SIGNOFF FAIL
+only because the planted idle fault's patch no longer applied to the keying circuit. Commit 703c255
+rebases the patch, and with it the idle bench at fast reads 401.5 uA against 1.37 uA without it.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| tuning_top | at least 2.5235 GHz | 2.588 GHz | slow | met on the schematic |
-| tuning_bottom | at most 2.3765 GHz |  |  | not measured |
-| step_max | at most 0.4 % |  |  | not measured |
-| step_min | at least 0 % |  |  | not measured |
-| step_max_mismatch | at most 0.4 % |  |  | not measured |
-| step_min_mismatch | at least 0 % |  |  | not measured |
-| divide_min | at least 16 |  |  | not measured |
-| divide_max | at most 16 |  |  | not measured |
-| carrier_error | at most 0.5 % |  |  | not measured |
-| carrier_error_mismatch | at most 0.5 % |  |  | not measured |
-| calibration_time | at most 60 us |  |  | not measured |
-| model_agreement | at most 0.5 % |  |  | not measured |
-| carrier_on_transistors | at most 0.5 % | 0.1381 % | slow | met on the schematic |
-| closed_loop | at least 2 | 2 | tt | met on the schematic |
-| loop_current | at least 4 mA | 3.0891 mA | slow | missed on the schematic |
-| rise_enable | at most 40 ns | 94.822 ns | slow | missed on the schematic |
-| rise_data | at most 40 ns | 83.148 ns | slow | missed on the schematic |
-| fall_data | at most 40 ns | 0.7995 ns | slow | met on the schematic |
-| fall_enable | at most 40 ns | 0.7152 ns | slow | met on the schematic |
-| on_off | at least 30 dB | 31.571 dB | slow | met on the schematic |
-| active_power | at most 35 mW | 6.0351 mW | tt | met on the schematic |
-| idle_current | at most 5 uA | 2.9968 uA | fast | met on the schematic |
-| logic_bench | at most 0 |  |  | not measured |
-| logic_bench_checks | at least 7 |  |  | not measured |
-| reset_unknowns | at most 0 |  |  | not measured |
-| route_violations | at most 0 |  |  | not measured |
-| setup_slack_slow | at least 0 ns |  |  | not measured |
-| hold_slack_slow | at least 0 ns |  |  | not measured |
-| setup_slack_fast | at least 0 ns |  |  | not measured |
-| hold_slack_fast | at least 0 ns |  |  | not measured |
-| phase_noise (stretch) | at most -100 dBc/Hz | -115.41 dBc/Hz | fast | met on the schematic |
-| drift (stretch) | at most 0.3 % | 2.0022 % | fast | missed on the schematic |
-| core_area (stretch) | no limit |  |  | not measured |
-| bank_area (stretch) | no limit |  |  | not measured |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| tuning_top | at least 2.5235 GHz | 2.5920 | 2.5653 | 2.5799 | met |
+| tuning_bottom | at most 2.3765 GHz | 2.2713 | 2.1645 | 2.3366 | met |
+| step_max | at most 0.4 % | 0.260 | 0.349 | 0.206 | met |
+| step_min | at least 0 % | 0.149 | 0.294 | 0.067 | met |
+| step_max_mismatch | at most 0.4 % | 0.263 | 0.350 | 0.207 | met, 5 samples each |
+| step_min_mismatch | at least 0 % | 0.141 | 0.288 | 0.063 | met, 5 samples each |
+| divide_min, divide_max | 16 | 16 | 16 | 16 | met |
+| carrier_on_transistors | at most 0.5 % | 0.028 (code 26) | 0.130 (code 15) | 0.029 (code 32) | met |
+| closed_loop | at least 2 | 2 | | | met |
+| loop_current | at least 4 mA | | 10.62 | | met |
+| rise_enable | at most 40 ns | 6.75 | 10.01 | 5.31 | met |
+| rise_data | at most 40 ns | 7.75 | 10.89 | 5.91 | met |
+| fall_data | at most 40 ns | 0.91 | 0.70 | 0.69 | met |
+| fall_enable | at most 40 ns | 0.90 | 0.95 | 0.73 | met |
+| on_off | at least 30 dB | 30.81 | 30.30 | 33.25 | met |
+| active_power | at most 35 mW | 10.14 | | | met |
+| idle_current | at most 5 uA | | | 1.37 | met |
+| bias_startup (project) | at most 10 mV | 1.26 | 2.48 | 0.25 | met |
+| tail_headroom (project) | at least 50 mV | 370 | 277 | 534 | met |
+| osc_tail (project) | 1.6 to 2.4 mA | 1.90 | 1.66 | 2.11 | met |
+| phase_noise (stretch) | at most -100 dBc/Hz | -115.0 | -114.6 | -114.6 | met, an estimate from .noise |
+| drift (stretch) | at most 0.3 % | 0.96 | 0.14 | 1.50 | missed |
+| core_area, bank_area (stretch) | no limit | 9708 um2, 12677 um2 | | | measured |
 
-The tuning rows read as not measured because code 63 does not oscillate at slow within the
-bench's record. At tt and fast they are met, in the same run:
+The calibration rows (carrier_error, carrier_error_mismatch, calibration_time, model_agreement,
+logic_bench, logic_bench_checks), the reset test and the flow rows wait for the real-number model,
+the reset test and the logic flow, and are listed in signoff/pending. The drawn blocks' own
+configurations ended with SIGNOFF PASS in the same run: DRC, LVS, the carry steps of the bank
+(largest 1.34 units of the step from code 0 to 1), the core's tail current from a kit mirror, and
+the planted open unit of the bank, which LVS catches.
 
-| Figure | tt | fast | tt, 5 samples | fast, 5 samples |
-|---|---|---|---|---|
-| top (code 0) | 2.6385 GHz | 2.6297 GHz | 2.6307 to 2.6442 GHz | 2.6196 to 2.6365 GHz |
-| bottom (code 63) | 2.2806 GHz | 2.3422 GHz | 2.2791 to 2.2811 GHz | 2.3354 to 2.3467 GHz |
-| largest step | 0.249 % | 0.222 % | at most 0.250 % | at most 0.223 % |
-| smallest step | 0.177 % | 0.072 % | at least 0.166 % | at least 0.057 % |
-| division | 16 | 16 | 16 | 16 |
-
-The calibration, reset and flow rows wait for the real-number model, the reset test and the
-logic flow, and the area rows for the drawn core and bank. signoff/pending lists each open item.
+The on/off ratio has 0.3 dB of margin at slow, which Design failures explains. The gate oxide of an
+off bank switch sees up to 2.38 V at fast and code 0 (Design review, R16).
 
 ## Commands
 
