@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the schematic was brought up. The figures come from
-``signoff sim signoff/pesca.toml BENCH --corner CORNER --samples 0`` runs on the schematic.
+Each failure below was met while the circuits were brought up. Unless a section names another run,
+the figures come from ``signoff sim signoff/pesca.toml BENCH --corner CORNER --samples 0`` runs, or
+from short ngspice decks on the same kit corners that hold the transmitter and one stimulus.
 
 Oscillator did not start at slow
 --------------------------------

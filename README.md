@@ -112,7 +112,13 @@ bench uses to measure a frequency.
 
 ## Layout
 
-The oscillator core and the capacitor bank are drawn, each by a short Magic script from the kit's device generators, and signoff/pesca.toml simulates the transmitter with both extracted. The coils and the loop stay lumped outside the drawn core. The core (layout/pesca_osc_core.tcl, signoff/pesca_osc_core.toml) has each pair in one finger row, interdigitated with a shorted dummy pair at each end, outp and outn on mirrored metal4 straps, and the coupling capacitors and gate resistors outside the straps. Its own configuration checks DRC and LVS and the tail current of a kit mirror (benches/core.sp).
+The oscillator core and the capacitor bank are drawn, each by a short Magic script from the kit's
+device generators, and signoff/pesca.toml simulates the transmitter with both extracted. The coils
+and the loop stay lumped outside the drawn core. The core (layout/pesca_osc_core.tcl,
+signoff/pesca_osc_core.toml) has each pair in one finger row, interdigitated with a shorted dummy
+pair at each end, outp and outn on mirrored metal4 straps, and the coupling capacitors and gate
+resistors outside the straps. Its own configuration checks DRC and LVS and the tail current of a kit
+mirror (benches/core.sp).
 
 The capacitor bank is drawn by layout/pesca_cap_bank.tcl from Magic's sky130 device generators.
 Its own configuration, signoff/pesca_cap_bank.toml, checks DRC and LVS, plants an open unit
@@ -128,7 +134,8 @@ metal2 tracks in the channels. Under the array every bit has a row of its own wi
 switch fingers at the axis and its two bias resistors lying along the row. The rows are nested, so
 the bits with the fewest units have the shortest middle nodes. The gate drivers share one row at
 the bottom. The fixed MIM and the two MOS capacitors are drawn above the array from `fixed_mim` and
-`fixed_mos` at the top of the script, which must follow xcf, xmcp and xmcn of the schematic.
+`fixed_mos` at the top of the script, which must follow xcf, xmcp and xmcn of the schematic. The unit plates of bits 0, 1, 2 and 5 are wider
+than 2 um (`plates` at the top of the script), so that every carry step stays near one unit.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
