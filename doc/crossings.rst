@@ -100,9 +100,19 @@ driver and keying circuit: 10.9 mA rms at slow (code 16), 11.2 mA at slow transi
 (code 53, the ss_cold_low_passives crossing at 0 C), 10.2 mA at ff, 1.62 V, 70 C (code 41) and
 11.3 mA at fast (code 41), against the specification's 4 mA.
 
+Trim and idle
+-------------
+
+On commit 834c0f9, whose circuits and benches are those of 703c255, the trim bench at
+ss_cold_low_passives (``signoff sim tools/crossings.toml trim --corner ss_cold_low_passives``)
+found code 41, a carrier of 2.4488 GHz (0.048 % from 2.45 GHz) and 11.14 mA rms in the loop. The
+idle bench read 0.0006 uA at ss_cold_low_passives, 0.652 uA at ff_low_vdd_hot, 0.041 uA at
+ff_cold_high_passives, 0.009 uA at ss_hot and 0.652 uA at ff_hot_high_passives, against 5 uA.
+
 Not run
 -------
 
-The keying, trim and idle benches were started at every crossing, on commit eaac6ce and again on
-commit 5512557, and each time they were stopped before they finished, to leave the cores to the CI
-runs. No keying, trim or idle figure exists for a crossing yet, and signoff/pending lists them.
+The keying and trim benches were started at every crossing, on commit eaac6ce and again on commit
+5512557, and each time they were stopped before they finished, to leave the cores to the CI runs.
+Apart from the trim run above, no keying or trim figure exists for a crossing yet, and
+signoff/pending lists them.
