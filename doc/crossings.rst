@@ -109,10 +109,14 @@ found code 41, a carrier of 2.4488 GHz (0.048 % from 2.45 GHz) and 11.14 mA rms 
 idle bench read 0.0006 uA at ss_cold_low_passives, 0.652 uA at ff_low_vdd_hot, 0.041 uA at
 ff_cold_high_passives, 0.009 uA at ss_hot and 0.652 uA at ff_hot_high_passives, against 5 uA.
 
+The keying bench at ss_cold_low_passives on commit 834c0f9 met every keying row: rises of 9.05 ns
+after enable and 9.16 ns after data, falls of 0.65 ns and 0.80 ns, an on/off ratio of 30.66 dB and
+10.96 mA rms over the on bits.
+
 Not run
 -------
 
 The keying and trim benches were started at every crossing, on commit eaac6ce and again on commit
 5512557, and each time they were stopped before they finished, to leave the cores to the CI runs.
-Apart from the trim run above, no keying or trim figure exists for a crossing yet, and
+Apart from the trim and keying runs above, no keying or trim figure exists for a crossing yet, and
 signoff/pending lists them.
