@@ -56,12 +56,11 @@ xs2p sw2p b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd
 xs2n sw2n b2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * damping pull-downs
-xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ about 20 ohm, near critical damping of the loop with its capacitors; a harder short lets the loop current circulate for l/r
+xmd1 loopp damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ about 10 ohm; at 24 um the loop capacitors took 0.3 ns to empty at slow
 xmd2 loopn damp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* The pull-downs need about 0.3 ns at slow to empty the loop capacitors, and
-* saturated they do not damp the loop, so a gate of about 50 ohm across the
-* terminals takes the loop's energy meanwhile.
+* While the pull-downs are saturated emptying the loop capacitors they do not
+* damp the loop, so a gate across the terminals takes the loop's energy meanwhile.
 xmdn loopp damp loopn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmdp loopp key loopn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
