@@ -6,9 +6,9 @@ RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-core layout-bank plots check signoff test sim crossings clean
+.PHONY: all rtl layout layout-core layout-bank joined plots check signoff test sim crossings clean
 
-all: rtl layout
+all: rtl layout joined
 
 rtl: build/rtl/pesca_cal_cosim.vvp
 
@@ -29,6 +29,16 @@ build/gds/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	! grep -i "error" build/gds/$*.log
 	test -s $@
+
+# Magic's extraction, with each transistor's parallel fingers joined for the transmitter's benches
+joined: build/joined/pesca_osc_core.spice build/joined/pesca_cap_bank.spice
+
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.spice: build/gds/%.gds signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/joined/%.spice: build/extracted/%.spice tools/join_fingers.tcl
+	tclsh tools/join_fingers.tcl $< $@
 
 # pictures for the documents, not built in CI
 # Magic's own plot draws only contacts without a display, so KLayout draws them.
