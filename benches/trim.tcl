@@ -69,7 +69,7 @@ proc trim::bit_level {code bit vdd} {
     expr {($code >> $bit) & 1 ? $vdd : 0}
 }
 
-proc trim::deck {code stop header netlist top fixture vdd} {
+proc trim::deck {code stop header netlist top fixture vdd name} {
     variable bits
     variable kick
     variable kick_current
@@ -117,26 +117,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.xtx.outp xdut.xtx.outn i(l.xdut.xtx.xloop.lloop)
-tran 2p ${stop_ns}n ${save_from_ns}n 2p
+tran 4p ${stop_ns}n ${save_from_ns}n 4p
 let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
 let iloop = i(l.xdut.xtx.xloop.lloop)
-wrdata trim_c$code.txt vd iloop
+wrdata $name.txt vd iloop
 .endc
 .end
 }]
 }
 
 # one ngspice run of one code to the given time, as its waveform
-proc trim::run_code {code stop} {
+proc trim::run_code {code stop {prefix trim}} {
     variable setup
     dict with setup {}
 
-    set name trim_c$code
+    set name ${prefix}_c$code
     set wave_path [file join $directory $name.txt]
     set log_path [file join $directory $name.log]
     file delete $wave_path $log_path
     set channel [open [file join $directory $name.sp] w]
-    puts -nonewline $channel [deck $code $stop $header $netlist $top $fixture $vdd]
+    puts -nonewline $channel [deck $code $stop $header $netlist $top $fixture $vdd $name]
     close $channel
 
     cd $directory
