@@ -28,7 +28,7 @@ set wr_vecnames
 foreach celsius 0 70
   set temp = $celsius
   save xdut.xtx.outp xdut.xtx.outn
-  tran 2p 50n 30n 2p
+  tran 4p 50n 30n 4p
   let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
   wrdata drift_t{$celsius}.txt vd
   destroy all

@@ -29,7 +29,7 @@ set wr_vecnames
 
 * carrier and amplitude from a settled transient
 save xdut.xtx.outp xdut.xtx.outn
-tran 2p 50n 30n 2p
+tran 4p 50n 30n 4p
 let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
 wrdata noise_carrier.txt vd
 destroy all

@@ -36,7 +36,7 @@ foreach code 1 2 3 4 7 8 15 16 31 32
   alterparam code = $code
   reset
   save xdut.xtx.outp xdut.xtx.outn
-  tran 2p 30n 14n 2p
+  tran 4p 30n 14n 4p
   let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
   wrdata tuning_c{$code}.txt vd
   destroy all
@@ -49,7 +49,7 @@ foreach code 0 63
   reset
   if sampled
     save xdut.xtx.outp xdut.xtx.outn
-    tran 2p 30n 14n 2p
+    tran 4p 30n 14n 4p
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     wrdata tuning_c{$code}.txt vd
   else
@@ -57,7 +57,7 @@ foreach code 0 63
     save xdut.xtx.xbank.sp0 xdut.xtx.xbank.sp1 xdut.xtx.xbank.sp2 xdut.xtx.xbank.sp3 xdut.xtx.xbank.sp4 xdut.xtx.xbank.sp5
     save xdut.xtx.xbank.sn0 xdut.xtx.xbank.sn1 xdut.xtx.xbank.sn2 xdut.xtx.xbank.sn3 xdut.xtx.xbank.sn4 xdut.xtx.xbank.sn5
     save xdut.xtx.xbank.g0 xdut.xtx.xbank.g1 xdut.xtx.xbank.g2 xdut.xtx.xbank.g3 xdut.xtx.xbank.g4 xdut.xtx.xbank.g5
-    tran 2p 38n 4n 2p
+    tran 4p 38n 4n 4p
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     let vdiv = v(div)
     wrdata tuning_c{$code}.txt vd vdiv
