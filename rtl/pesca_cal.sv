@@ -36,6 +36,9 @@ module pesca_cal (
     logic [5:0]  probe;
     logic        gate;
     logic [1:0]  gate_return;
+    logic        gate_return_last;
+    logic        counted;
+    logic [11:0] window_count;
     logic        decide;
     logic        keep;
 
@@ -86,10 +89,27 @@ module pesca_cal (
 
     // gate return
     always_ff @(posedge clk or negedge clk_reset_n)
+        if (!clk_reset_n) begin
+            gate_return      <= 2'b00;
+            gate_return_last <= 1'b0;
+        end else begin
+            gate_return      <= {gate_return[0], gate_sync[1]};
+            gate_return_last <= gate_return[1];
+        end
+
+    // A window counts only when its open gate was seen to come back, because
+    // without div edges the counter is never restarted and holds an old count.
+    always_ff @(posedge clk or negedge clk_reset_n)
         if (!clk_reset_n)
-            gate_return <= 2'b00;
-        else
-            gate_return <= {gate_return[0], gate_sync[1]};
+            counted <= 1'b0;
+        else if (state == SETTLE)
+            counted <= 1'b0;
+        else if (state == WINDOW && gate_return[1] && !gate_return_last)
+            counted <= 1'b1;
+
+    // A closed gate that has not come back by the decision may still be counting,
+    // so that count reads as 0 too.
+    assign window_count = counted && !gate_return[1] ? count : 12'd0;
 
     // window length
     always_comb
@@ -102,7 +122,7 @@ module pesca_cal (
 
     // decision
     assign decide = state == DECIDE;
-    assign keep = count > target;
+    assign keep = window_count > target;
     assign upper_nearer = {1'b0, kept_count} + {1'b0, cleared_count} > {target, 1'b0};
 
     // neighbour counts
@@ -120,10 +140,10 @@ module pesca_cal (
         end else if (decide) begin
             if (keep) begin
                 any_kept   <= 1'b1;
-                kept_count <= count;
+                kept_count <= window_count;
             end else begin
                 any_cleared   <= 1'b1;
-                cleared_count <= count;
+                cleared_count <= window_count;
             end
         end
 
@@ -159,16 +179,19 @@ module pesca_cal (
                 WINDOW:
                     if (timer == 8'd0) begin
                         gate  <= 1'b0;
+                        timer <= 8'd2;
                         state <= DRAIN;
                     end else begin
                         timer <= timer - 8'd1;
                     end
 
-                // The count is read only once the closed gate has come back, because
-                // only then has the div-domain counter stopped.
+                // The drain lasts three cycles, which a running div needs to bring the
+                // closed gate back, so a step is 262 cycles with div running or stopped.
                 DRAIN:
-                    if (!gate_return[1])
+                    if (timer == 8'd0)
                         state <= DECIDE;
+                    else
+                        timer <= timer - 8'd1;
 
                 DECIDE: begin
                     code  <= (keep ? code : code & ~probe) | (probe >> 1);

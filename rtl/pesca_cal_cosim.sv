@@ -39,7 +39,7 @@ module pesca_cal_cosim (
             step_count <= '0;
         end else if (cal.decide) begin
             step       <= step + 3'd1;
-            step_count <= cal.count;
+            step_count <= cal.window_count;
         end
 
     assign outputs = {tx_data, code, busy, done, cal.gate, cal.decide, step, step_count};
