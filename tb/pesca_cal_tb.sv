@@ -168,6 +168,7 @@ module pesca_cal_tb;
         disable fork;
         done_ns = $realtime;
         check({case_name, "_done"}, finished);
+        check({case_name, "_decisions"}, step == BITS);
     endtask
 
     // six steps of 2 settling, the window and 4 handshake cycles, and 4 start cycles
