@@ -6,7 +6,7 @@ RTL := rtl/pesca_cal.sv rtl/pesca_cal_cosim.sv
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-core layout-bank joined plots check signoff test sim crossings clean
+.PHONY: all rtl layout layout-core layout-bank joined plots check signoff test sim logic-bench crossings clean
 
 all: rtl layout joined
 
@@ -66,6 +66,15 @@ test: all check
 
 sim: all
 	signoff sim signoff/pesca.toml trim --corner tt
+
+# the self-checking bench of the logic around the model, by default on the tt parameters
+LOGIC_PARAMS ?= tests/cases/model_tt.params
+logic-bench: build/tb/pesca_cal_tb.vvp
+	vvp -n $< +params=$(LOGIC_PARAMS)
+
+build/tb/pesca_cal_tb.vvp: rtl/pesca_cal.sv model/pesca_tx_model.sv tb/pesca_cal_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 # tuning, keying, trim and idle at the crossing corners of tools/crossings.toml, not run by CI
 CROSSING_CORNERS ?=
