@@ -56,14 +56,16 @@ every corner with the mismatch samples.
      - serious
      - En low resets pesca_cal asynchronously, including the div-domain counter, released through
        a synchroniser.
-     - a case of the model's self-checking bench
-     - Built in the logic. The model's bench is not built yet and is listed in signoff/pending.
+     - wake_again of the logic testbench around the model
+     - Met on the tt parameters (Real-number model). The new search ends on code 26, 49.25 us
+       after the second rise. The calibration rows that run it at every corner are pending.
    * - R6
      - With targets beyond the band the nearest-code choice reads a count that was never taken.
      - moderate
      - Both counts are cleared at every wake-up. No bit kept gives code 0, none cleared gives 63.
-     - cases of the model's self-checking bench with targets 1400 and 1000
-     - Built in the logic. The model's bench is not built yet and is listed in signoff/pending.
+     - band_top and band_bottom of the logic testbench, with targets 1400 and 1000
+     - Met on the tt parameters, with codes 0 and 63. The calibration rows that run them at every
+       corner are pending.
    * - R7
      - A target two counts from both decisions makes both go the same way, so logic that always
        keeps its bit passes.
@@ -97,7 +99,9 @@ every corner with the mismatch samples.
      - The reset test prints outputs_checked, and both scripts exit non-zero when their results
        are missing.
      - reset_unknowns with its project row, route_violations
-     - Not built yet. Listed in signoff/pending.
+     - The reset test is built and meets both rows, and its script fails on a missing compile,
+       simulation or figure (tests/reset.test). The flow is not built yet and is listed in
+       signoff/pending.
    * - R11
      - The CI time rested on an assumed simulation rate.
      - moderate
@@ -113,7 +117,8 @@ The first whole schematic was read as netlists and waveforms by one fresh review
 follow in the same form. Their figures come from single-bench runs
 (``signoff sim signoff/pesca.toml BENCH --corner CORNER --samples 0``) of 2026-12-24 with the core
 and the bank drawn and extracted, on the commits named, unless a row says otherwise. R17 concerns
-the calibration logic and stays open with it.
+the calibration logic, and its figures come from the logic testbench around the real-number model
+(Real-number model).
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +178,14 @@ the calibration logic and stays open with it.
    * - R17
      - A window in which div stops reads the previous window's count.
      - moderate
-     - A window with no div edge must read as a count of 0.
-     - a case of the model's self-checking bench
-     - Open, with the calibration logic and its bench.
+     - A decision reads the count only when the window's open gate was seen to come back through
+       the synchroniser and the closed gate is back by the decision, and reads 0 otherwise. The
+       drain lasts a fixed three cycles, so a step stays 262 cycles, and a div that stops with the
+       gate open can no longer hold the search in the drain.
+     - dead_window and stopped_window of the logic testbench
+     - Fixed. On the tt parameters the decision with div held low reads 0, clears its bit and
+       records 0 as its neighbour count, and done comes 49.25 us after en with div stopped in a
+       window. The logic before the fix fails both cases.
 
 The off bank switch at code 0 holds its middle nodes at vdd through 25 kohm, and the tank swing
 reaches them through the unit MIM, so its gate oxide sees vdd plus about 0.4 V at the peaks of the

@@ -1,0 +1,230 @@
+Real-number model
+=================
+
+The carrier error after the wake-up calibration is judged on a real-number model of the
+transmitter, because the 49 us search is too long for a transistor run. The model
+(model/pesca_tx_model.sv) has the pins that the calibration logic sees and runs in Icarus Verilog
+(``iverilog -g2012``) with a time precision of 1 fs. Its parameters come from the transistor runs
+of the calibration bench at the same corner and mismatch sample, which fits them and writes them
+to a parameter file.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - en
+     - input
+     - transmitter enable
+   * - data
+     - input
+     - keyed data, tx_data of pesca_cal
+   * - code[5:0]
+     - input
+     - bank code
+   * - div
+     - output, logic
+     - prescaler output, carrier over 16
+   * - carrier_hz
+     - output, real
+     - carrier at the present code
+   * - envelope_v
+     - output, real
+     - differential tank amplitude
+   * - loop_a
+     - output, real
+     - loop current rms
+
+Equations
+---------
+
+The carrier is that of the lossy tank,
+
+.. math::
+
+   \omega^2 = \frac{1}{L\,C(\mathrm{code})} - \left(\frac{R}{L}\right)^2, \qquad
+   C(\mathrm{code}) = C_0 + \sum_{k=0}^{5} b_k(\mathrm{code})\, C_k
+
+where b_k is bit k of the code. A code change moves the carrier at once, because the bank settles
+within nanoseconds and the logic waits two reference cycles before it counts.
+
+The key is en and data together. At each rising edge of the key (time t_r) the envelope is zero
+for the delay d and then grows from the imbalance v_0 to the settled amplitude A,
+
+.. math::
+
+   a(t) = \frac{A}{1 + (A/v_0 - 1)\, e^{-(t - t_r - d)/\tau_g}}
+
+and at each falling edge (time t_f) it decays as a(t) = a(t_f) exp(-(t - t_f)/tau_d). The loop
+current is the settled current of the code scaled by the envelope,
+
+.. math::
+
+   I(t) = \left(I_0 + \sum_{k=0}^{5} b_k(\mathrm{code})\, \Delta I_k\right) \frac{a(t)}{A}
+
+div is a square wave at the carrier over 16. It starts low half a period after the envelope
+crosses the div level while en is high, and it is held low while en is low or the envelope is
+below that level. The crossing times are solved from the two envelope equations, not sampled.
+Every div edge is placed at an absolute time computed from the carrier at that moment, and a code
+change between two edges rescales the time left to the next edge, so the phase is kept and
+rounding to 1 fs never accumulates. The real outputs are updated every 10 ps while the envelope
+moves, and the envelope is held at A or 0 once it is within 1e-9 of it.
+
+Parameters
+----------
+
+The parameter file is named by the plusarg ``+params=FILE`` and is read once at time zero. Each
+line holds one ``name value`` pair in SI units, ``#`` starts a comment, and blank lines are
+allowed. A missing, repeated or unknown name, a value that is not a plain decimal number (a unit
+suffix such as ``5.2n`` is refused), or a tank that does not oscillate at some code stops the
+simulation with ``$fatal``, and vvp then exits with status 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Symbol
+     - Meaning
+   * - inductance_h
+     - L
+     - differential tank inductance, both coils in series
+   * - resistance_ohm
+     - R
+     - series resistance of the tank
+   * - capacitance_f
+     - C_0
+     - differential tank capacitance at code 0
+   * - bit0_f to bit5_f
+     - C_k
+     - capacitance added by bit k
+   * - imbalance_v
+     - v_0
+     - differential imbalance from which the envelope grows
+   * - delay_s
+     - d
+     - delay from the key's rising edge to the start of growth
+   * - growth_s
+     - tau_g
+     - growth time constant
+   * - decay_s
+     - tau_d
+     - decay time constant
+   * - amplitude_v
+     - A
+     - settled differential amplitude
+   * - loop_a
+     - I_0
+     - settled loop current rms at code 0
+   * - loop_bit0_a to loop_bit5_a
+     - Delta I_k
+     - loop current added by bit k, which may be negative
+   * - div_level_v
+     - V_div
+     - envelope above which the prescaler runs
+
+tests/cases/model_tt.params is written by tests/cases/make_model_params.tcl from the transistor
+carriers at tt of codes 0 and 2^k, with the extracted core and bank, and from the coils' 5.2 nH
+and 17.38 ohm. Its envelope and loop figures are round values, not a fit. tests/cases/model_round.params
+holds round values for the model's own tests.
+
+Logic testbench
+---------------
+
+tb/pesca_cal_tb.sv runs pesca_cal around the model with a 32 MHz clock::
+
+   iverilog -g2012 -o build/tb/pesca_cal_tb rtl/pesca_cal.sv model/pesca_tx_model.sv tb/pesca_cal_tb.sv
+   vvp build/tb/pesca_cal_tb +params=FILE [+cases=nominal] [+trace]
+
+``make logic-bench`` does the same on tests/cases/model_tt.params. The testbench first prints the
+model's carrier at every code as ``model_f_cN_hz``, then runs its cases, and ends with the figures
+below. Every failed check is printed on a line of its own as ``failed: NAME``, and ``+trace``
+prints each decision. ``+cases=nominal`` runs the nominal case alone, which is all that a mismatch
+sample needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - bench_checks
+     - checks made
+   * - bench_failures
+     - checks failed
+   * - carrier_error_pct
+     - distance of the model's carrier at the final code from 2.45 GHz, nominal case
+   * - done_us
+     - time from the rise of en to done, nominal case
+
+A decision is right when the count that the logic read lies within one of
+floor(f / 16 x T_window), with f the model's carrier at the tested code, and the tested bit is
+kept exactly when that count exceeds the target. A final code is right when its count from the
+model's carrier lies within one count as near the target as the nearer of the two codes that
+bracket it. Every search must make six decisions and end with done after
+6 (W + 6) + 4 reference cycles for a window of W cycles, give or take one cycle (49.25 us for
+256 cycles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Setting
+     - Checked
+   * - nominal
+     - 256-cycle window, target 1225
+     - every decision, the final code, done time
+   * - band_top, band_bottom
+     - targets 1400 and 1000, beyond the band
+     - every decision, code 0 and code 63
+   * - wake_again
+     - en falls 20 us after it rose and rises again at 30 us
+     - busy and done low while en is low, the new search's decisions, code and done time
+   * - window128, window32, window8
+     - win 1 to 3, targets 613, 153 and 38
+     - every decision, the final code, done time
+   * - keyed
+     - data high through the search, then toggled every 500 ns
+     - tx_data high through the search and equal to data after done
+   * - dead_window
+     - div held low through the third window
+     - that decision reads 0, clears bit 3 and records 0 as the cleared count
+   * - stopped_window
+     - div held low from the middle of the fourth window
+     - that decision reads 0 and clears bit 2, and done comes on time
+
+Results
+-------
+
+Run on 2026-12-24 with the commands above on tests/cases/model_tt.params:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - All cases
+     - +cases=nominal
+   * - bench_checks
+     - 100
+     - 10
+   * - bench_failures
+     - 0
+     - 0
+   * - carrier_error_pct
+     - 0.0238
+     - 0.0238
+   * - done_us
+     - 49.243
+     - 49.243
+
+The nominal search ends on code 26 (2.4494 GHz, 1224.7 counts against the target of 1225). With
+the logic of commit 3ff277f, before the fix of R17 (Design review), and its counter taken as the
+count that a decision reads, the same testbench fails dead_window_decision3, which reads the
+previous window's 1251 counts and keeps bit 3, and stopped_window never reaches done.
+
+The model's own tests (tests/model.test, run by ``make check``) check the carrier, the div period
+and phase over 1000 periods, a code change between edges, the envelope, the div start and stop
+times and the loop current against their equations on tests/cases/model_round.params, and every
+refused parameter file.
