@@ -5,8 +5,8 @@ module pesca_cal_reset_tb;
     localparam real CLOCK_NS = 31.25;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        en = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        en = 1'b1;
     logic        data = 1'b0;
     logic        div = 1'b0;
     logic [1:0]  win = 2'd0;
@@ -43,8 +43,12 @@ module pesca_cal_reset_tb;
         end
     endtask
 
-    // every input is driven from time 0, and both resets are held
+    // Both resets fall 1 ns after time 0, because a fall from x at time 0 can come
+    // before the registers wait for it.
     initial begin
+        #1;
+        rst_n = 1'b0;
+        en = 1'b0;
         repeat (4) @(posedge clk);
         #(CLOCK_NS / 4.0);
         inspect("tx_data", tx_data);

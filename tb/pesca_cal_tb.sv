@@ -10,8 +10,8 @@ module pesca_cal_tb;
     localparam real TIMEOUT_NS = 100e3;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic        en = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        en = 1'b1;
     logic        data = 1'b0;
     logic [1:0]  win = 2'd0;
     logic [11:0] target = 12'(NOMINAL_TARGET);
@@ -335,6 +335,12 @@ module pesca_cal_tb;
             cases = "all";
         if (cases != "all" && cases != "nominal")
             $fatal(1, "pesca_cal_tb: +cases=%s, only +cases=nominal is known", cases);
+
+        // Both resets fall 1 ns after time 0, because a fall from x at time 0 can come
+        // before the registers wait for it.
+        #1;
+        rst_n = 1'b0;
+        en = 1'b0;
 
         wait (model.loaded === 1'b1);
         for (int value = 0; value < 2 ** BITS; value++)
