@@ -80,8 +80,10 @@ Parameters
 The parameter file is named by the plusarg ``+params=FILE`` and is read once at time zero. Each
 line holds one ``name value`` pair in SI units, ``#`` starts a comment, and blank lines are
 allowed. A missing, repeated or unknown name, a value that is not a plain decimal number (a unit
-suffix such as ``5.2n`` is refused), or a tank that does not oscillate at some code stops the
-simulation with ``$fatal``, and vvp then exits with status 1.
+suffix such as ``5.2n`` is refused), and values that cannot describe the oscillator stop the
+simulation with ``$fatal``, and vvp then exits with status 1. The latter are a tank that does not
+oscillate at some code, a growth or decay time that is not positive, a negative delay, and an
+amplitude that does not exceed both the imbalance and the div level.
 
 .. list-table::
    :header-rows: 1
