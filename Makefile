@@ -10,6 +10,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: rtl layout joined
 
+include flow/flow.mk
+
 rtl: build/rtl/pesca_cal_cosim.vvp
 
 build/rtl/pesca_cal_cosim.vvp: $(RTL)
