@@ -6,7 +6,7 @@ export VERILOG_FILES = $(DESIGN_DIR)/../rtl/pesca_cal.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/pesca_cal.sdc
 
-# the generic synth step skips its abc pass and leaves mapping to the flow's own
+# Yosys's generic synth step without its own abc pass
 export SYNTH_ARGS = -noabc
 
 # the stock flow repairs only the corners it is given

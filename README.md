@@ -65,11 +65,11 @@ rebases the patch, and with it the idle bench at fast reads 401.5 uA against 1.3
 | core_area, bank_area (stretch) | no limit | 9708 um2, 12677 um2 | | | measured |
 
 The calibration rows (carrier_error, carrier_error_mismatch, calibration_time, model_agreement,
-logic_bench, logic_bench_checks), the reset test and the flow rows wait for the real-number model,
-the reset test and the logic flow, and are listed in signoff/pending. The drawn blocks' own
-configurations ended with SIGNOFF PASS in the same run: DRC, LVS, the carry steps of the bank
-(largest 1.34 units of the step from code 0 to 1), the core's tail current from a kit mirror, and
-the planted open unit of the bank, which LVS catches.
+logic_bench, logic_bench_checks) and the reset test wait for the real-number model and the reset
+test, and are listed in signoff/pending. The flow rows were not part of that run (see Calibration
+logic flow). The drawn blocks' own configurations ended with SIGNOFF PASS in the same run: DRC,
+LVS, the carry steps of the bank (largest 1.34 units of the step from code 0 to 1), the core's tail
+current from a kit mirror, and the planted open unit of the bank, which LVS catches.
 
 The on/off ratio has 0.3 dB of margin at slow, which Design failures explains. The gate oxide of an
 off bank switch sees up to 2.38 V at fast and code 0 (Design review, R16).
@@ -82,6 +82,7 @@ make sim     # search the bank code on the transistor transmitter at typical
 make layout  # draw the core and the bank into build/gds/ (Magic)
 make plots   # pictures of both layouts in doc/ (KLayout)
 make crossings  # tuning, keying, trim and idle at the crossing corners, outside CI
+make flow    # the calibration logic from RTL to a routed layout in build/flow/ (OpenROAD)
 ```
 
 `make crossings` runs each bench once at every corner of tools/crossings.toml, which adds the
@@ -94,6 +95,23 @@ ngspice with its Icarus Verilog co-simulation library, Icarus Verilog, tclsh, Ma
 `PDK_ROOT` and `signoff`, the sign-off command of the project, which judges each figure against the
 specification's limits. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
+
+## Calibration logic flow
+
+The calibration logic goes from rtl/pesca_cal.sv to a routed and finished layout through the stock
+OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd, with flow/config.mk and the constraints in
+flow/pesca_cal.sdc. `make flow` runs it on two cores with a fixed seed in about two minutes, and
+always starts from an empty build/flow/. The results lie in build/flow/results/sky130hd/pesca_cal/base/
+(6_final.odb, 6_final.gds, 6_final.v, 6_final.spef), the router's DRC report and the stage reports
+in build/flow/reports/sky130hd/pesca_cal/base/, and the stage logs in
+build/flow/logs/sky130hd/pesca_cal/base/. The whole output of the flow is in build/flow/flow.log.
+
+The bench `flow` of signoff/pesca.toml (benches/flow.tcl) runs `make flow`, which does nothing when
+the layout is newer than the RTL, the SDC and the configuration. It counts the router's violations
+and times the routed database in OpenROAD's OpenSTA (flow/timing.tcl) at the slow and the fast
+Liberty corner, each loaded alone, with parasitics extracted from the routed wires. `signoff sim
+signoff/pesca.toml flow --corner tt` prints its figures. The flow needs openroad, yosys and klayout.
+doc/flow.rst gives the constraints, the corners and the figures of the last run.
 
 ## Blocks
 
