@@ -42,10 +42,28 @@ build/joined/%.spice: build/extracted/%.spice tools/join_fingers.tcl
 
 # pictures for the documents, not built in CI
 # Magic's own plot draws only contacts without a display, so KLayout draws them.
-plots: doc/pesca_osc_core.png doc/pesca_cap_bank.png
+plots: doc/pesca_osc_core.png doc/pesca_cap_bank.png doc/pesca_tuning.png doc/pesca_keying.png
 
 doc/%.png: build/gds/%.gds layout/plot.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/plot.py
+
+# run folders of the curves, signoff sim's by default (an empty MODEL_TT leaves out the model)
+TUNING_TT ?= build/signoff/pesca.sim.tuning/spec/tuning/tt
+TUNING_SLOW ?= build/signoff/pesca.sim.tuning/spec/tuning/slow
+TUNING_FAST ?= build/signoff/pesca.sim.tuning/spec/tuning/fast
+MODEL_TT ?= build/signoff/pesca.sim.calibration/spec/calibration/tt/model.params
+KEYING_TT ?= build/signoff/pesca.sim.keying/spec/keying/tt
+
+# KLayout's -zz has no font database and crashes on the first text, so the curves
+# are drawn with -z on Qt's offscreen platform.
+CURVES := QT_QPA_PLATFORM=offscreen klayout -z
+
+doc/pesca_tuning.png: tools/plot_curves.py $(addsuffix /post.log,$(TUNING_TT) $(TUNING_SLOW) $(TUNING_FAST)) $(MODEL_TT)
+	$(CURVES) -rd plot=tuning -rd tt=$(TUNING_TT) -rd slow=$(TUNING_SLOW) -rd fast=$(TUNING_FAST) \
+	    -rd model_tt=$(MODEL_TT) -rd png=$@ -r tools/plot_curves.py
+
+doc/pesca_keying.png: tools/plot_curves.py $(KEYING_TT)/keying.txt
+	$(CURVES) -rd plot=keying -rd keying=$(KEYING_TT) -rd png=$@ -r tools/plot_curves.py
 
 check:
 	tclsh tests/run.tcl
