@@ -1,0 +1,603 @@
+PESCA datasheet
+===============
+
+PESCA is a duty-cycled 2.45 GHz on-off-keyed beacon transmitter for a SKY130 microcontroller. A
+complementary cross-coupled LC oscillator drives an on-chip loop antenna through a complementary
+differential driver. Data keys the oscillator and the driver together by switching their NMOS tails
+through a 1:5 current mirror from a 0.4 mA reference. The carrier is tuned by a 6-bit binary
+MIM bank, and at every wake-up the calibration logic counts the prescaler's output against the
+32 MHz reference clock and searches the bank code, so the carrier is set on chip before the first
+bit is sent. While disabled the transmitter draws only leakage from its supply.
+
+The IP consists of the transistor-level transmitter pesca_tx, of which the oscillator core and the
+capacitor bank are drawn so far, and the calibration logic pesca_cal, a SystemVerilog module for
+the microcontroller's digital flow.
+
+Block diagram
+-------------
+
+::
+
+    iref   en   data                   clk 32 MHz   win[1:0]   target[11:0]
+      |     |     |                        |           |           |
+      |     |     |  tx_data         +-----v-----------v-----------v-----+
+      |     |     +<-----------------+ pesca_cal (rtl)                    |<---- div
+      |     |     |                  | window, edge counter, SAR          |       |
+    +-v-----v-----v---------+        +---------------+--------------------+       |
+    | pesca_keying          |                        | code[5:0]                  |
+    | 1:5 mirror, hold, damp|               +--------v--------+          +-------+--------+
+    +--+---------+---+---+--+               | pesca_cap_bank  |          | pesca_prescaler|
+       |tail_osc |   |   |damp              | 6-bit MIM bank  |          | TSPC /16       |
+    +--v---------+-+ |   |                  +----+-------+----+          +---+--------+---+
+    | pesca_osc_core |   |                       |       |                   |        |
+    +--+---------+---+   |       outp ===========+=======|===================+        |
+       |         |       |       outn ====================+============================+
+       |  2 x 2.6 nH coils (lumped)
+    +--v---------v-------v--+
+    | pesca_driver          +---- loopp ---- loop 5.6 nH, 5 ohm ---- loopn
+    +-----------------------+
+
+The two 2.6 nH coils of the tank and the loop antenna are lumped outside the drawn core in every
+simulation.
+
+Pins
+----
+
+The digital pins of pesca_tx swing between vss and vdd. Every testbench drives them from
+sky130_fd_sc_hd cells supplied at vdd and loads div with one flip-flop clock pin.
+
+.. list-table:: pesca_tx
+   :header-rows: 1
+   :widths: 12 10 22 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - iref
+     - input
+     - analog
+     - Reference current, 0.4 mA into the pin from a PMOS source on vdd. It sets both tails
+       through the 1:5 mirror. The branch is open while en is low.
+   * - en
+     - input
+     - asynchronous
+     - Enable. While en is low the tank is held at vdd, the loop at vss and the prescaler is
+       static, so no path from vdd conducts. Connect it to en of pesca_cal.
+   * - data
+     - input
+     - asynchronous
+     - Key. The oscillator and the driver run while en and data are both high. Connect it to
+       tx_data of pesca_cal.
+   * - b0 .. b5
+     - input
+     - clk (from code[5:0])
+     - Bank code, b0 the least significant bit. A higher code adds capacitance and lowers the
+       carrier. Bits 2 to 5 also switch part of the loop's resonating MIM.
+   * - div
+     - output
+     - div, carrier / 16
+     - Prescaler output, full swing on vdd, about 135 to 162 MHz over the band. Static while en
+       is low.
+   * - vdd
+     - supply
+     -
+     - Transmitter supply, 1.62 to 1.98 V.
+   * - vss
+     - supply
+     -
+     - Ground.
+
+.. list-table:: pesca_cal
+   :header-rows: 1
+   :widths: 12 10 22 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - clk
+     - input
+     - clk
+     - Reference clock, 32 MHz. The window and the search run on it.
+   * - rst_n
+     - input
+     - asynchronous
+     - Reset, active low. It acts together with en and is released through a synchroniser in
+       each clock domain.
+   * - en
+     - input
+     - asynchronous
+     - Enable, the same net as en of pesca_tx. Low resets the logic, and its rising edge starts
+       a search.
+   * - data
+     - input
+     - asynchronous
+     - Data to send, passed to tx_data once the search is done.
+   * - div
+     - input
+     - div
+     - Prescaler output of pesca_tx. Its rising edges are counted while the window is open.
+   * - win[1:0]
+     - input
+     - static
+     - Window length: 0 selects 256 reference cycles, 1 selects 128, 2 selects 32 and 3 selects
+       8. It must not change during a search.
+   * - target[11:0]
+     - input
+     - static
+     - Expected count of div edges in one window at the wanted carrier. It must not change during
+       a search.
+   * - tx_data
+     - output
+     - combinational
+     - Key to pesca_tx data, data or not done. It is high until done, so the carrier runs
+       during the whole search.
+   * - code[5:0]
+     - output
+     - clk
+     - Bank code to b0 .. b5 of pesca_tx. It is held from done until en falls and is 0 while
+       the logic is reset.
+   * - busy
+     - output
+     - clk
+     - High while a search runs.
+   * - done
+     - output
+     - clk
+     - High from the end of the search until en falls.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Reference current into iref
+     -
+     - 0.4
+     -
+     - mA
+   * - Reference clock clk
+     -
+     - 32
+     -
+     - MHz
+
+Only the reference current and the reference clock at their typical values have been simulated.
+The loop antenna is simulated as 5.6 nH in series with 5 ohm, and each tank coil as 2.6 nH with a
+Q of 4.7 at 2.5 GHz.
+
+The characteristics below are given at the specification's three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - MIM and poly
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - fast
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run of 2026-12-24 on commit 5512557 (``bash .ci/run`` in a
+clean clone), as ``signoff run`` printed them. That run ended with SIGNOFF FAIL only because the
+planted idle fault's patch no longer applied to the keying circuit. In that run every transistor
+figure is from the whole transmitter in ngspice with the oscillator core and the capacitor bank
+extracted from their layouts and the keying circuit, the driver and the prescaler as schematics,
+written "extracted core and bank" below. The rows of the model and of the calibration logic wait
+for the real-number model and the self-checking bench around it, so they are not yet measured. A
+corner left empty is one at which the specification does not set the row. Limits are the
+specification's unless the row is marked as the project's own or as a stretch row, which is
+printed and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 8 8 8 12 14 8
+
+   * - Figure
+     - Condition
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source
+     - Run
+   * - Highest carrier (GHz), tuning_top
+     - code 0
+     - 2.5920
+     - 2.5653
+     - 2.5799
+     - at least 2.5235
+     - extracted core and bank
+     - CI 5512557
+   * - Lowest carrier (GHz), tuning_bottom
+     - code 63
+     - 2.2713
+     - 2.1645
+     - 2.3366
+     - at most 2.3765
+     - extracted core and bank
+     - CI 5512557
+   * - Largest step between adjacent codes (%), step_max
+     - adjacent pairs among codes 0 to 4, 7 and 8, 15 and 16, 31 and 32
+     - 0.260
+     - 0.349
+     - 0.206
+     - at most 0.4
+     - extracted core and bank
+     - CI 5512557
+   * - Smallest step between adjacent codes (%), step_min
+     - as step_max, signed along the code
+     - 0.149
+     - 0.294
+     - 0.067
+     - at least 0
+     - extracted core and bank
+     - CI 5512557
+   * - Largest step with mismatch (%), step_max_mismatch
+     - worst of 5 mismatch samples
+     - 0.263
+     - 0.350
+     - 0.207
+     - at most 0.4
+     - extracted core and bank
+     - CI 5512557
+   * - Smallest step with mismatch (%), step_min_mismatch
+     - worst of 5 mismatch samples
+     - 0.141
+     - 0.288
+     - 0.063
+     - at least 0
+     - extracted core and bank
+     - CI 5512557
+   * - Prescaler division, divide_min and divide_max
+     - codes 0 and 63
+     - 16
+     - 16
+     - 16
+     - exactly 16
+     - extracted core and bank
+     - CI 5512557
+   * - Carrier error at the code found on transistors (%), carrier_on_transistors
+     - 2.45 GHz, search of the bank code on the transmitter
+     - 0.028 (code 26)
+     - 0.130 (code 15)
+     - 0.029 (code 32)
+     - at most 0.5
+     - extracted core and bank
+     - CI 5512557
+   * - Search decisions right, closed_loop
+     - two steps of pesca_cal through d_cosim, 8-cycle window
+     - 2
+     -
+     -
+     - at least 2
+     - extracted core and bank, pesca_cal RTL
+     - CI 5512557
+   * - Loop current (mA rms), loop_current
+     - at the code found on transistors
+     -
+     - 10.62
+     -
+     - at least 4
+     - extracted core and bank
+     - CI 5512557
+   * - Rise after enable (ns), rise_enable
+     - code 63, envelope to 90 % from a 10 mV differential imbalance
+     - 6.75
+     - 10.01
+     - 5.31
+     - at most 40
+     - extracted core and bank
+     - CI 5512557
+   * - Rise after data (ns), rise_data
+     - as rise_enable
+     - 7.75
+     - 10.89
+     - 5.91
+     - at most 40
+     - extracted core and bank
+     - CI 5512557
+   * - Fall after data (ns), fall_data
+     - code 63, envelope down 20 dB
+     - 0.91
+     - 0.70
+     - 0.69
+     - at most 40
+     - extracted core and bank
+     - CI 5512557
+   * - Fall after enable (ns), fall_enable
+     - as fall_data
+     - 0.90
+     - 0.95
+     - 0.73
+     - at most 40
+     - extracted core and bank
+     - CI 5512557
+   * - Loop current on/off ratio (dB), on_off
+     - code 63, 2 Mb/s, whole bits with their ring-down
+     - 30.81
+     - 30.30
+     - 33.25
+     - at least 30
+     - extracted core and bank
+     - CI 5512557
+   * - Active power (mW), active_power
+     - code 63, keyed on, from vdd with the iref source
+     - 10.14
+     -
+     -
+     - at most 35
+     - extracted core and bank
+     - CI 5512557
+   * - Disabled supply current (uA), idle_current
+     - en low, code 0, from vdd with the iref source
+     -
+     -
+     - 1.37
+     - at most 5
+     - extracted core and bank
+     - CI 5512557
+   * - Bias settled from either rail (mV), bias_startup
+     - code 32, 30 ns after enable
+     - 1.26
+     - 2.48
+     - 0.25
+     - at most 10 (project)
+     - extracted core and bank
+     - CI 5512557
+   * - Tail headroom, Vds less Vdsat (mV), tail_headroom
+     - code 32, oscillating
+     - 370
+     - 277
+     - 534
+     - at least 50 (project)
+     - extracted core and bank
+     - CI 5512557
+   * - Oscillator tail current (mA), osc_tail
+     - code 32, oscillating
+     - 1.90
+     - 1.66
+     - 2.11
+     - 1.6 to 2.4 (project)
+     - extracted core and bank
+     - CI 5512557
+   * - Phase noise (dBc/Hz), phase_noise
+     - 1 MHz offset, code 32, estimate from .noise
+     - -115.0
+     - -114.6
+     - -114.6
+     - at most -100 (stretch)
+     - extracted core and bank
+     - CI 5512557
+   * - Carrier drift (%), drift
+     - 0 to 70 C, code 32
+     - 0.96
+     - 0.14
+     - 1.50
+     - at most 0.3 (stretch)
+     - extracted core and bank
+     - CI 5512557
+   * - Area (um2), core_area and bank_area
+     - oscillator core, capacitor bank
+     - 9708, 12677
+     -
+     -
+     - none
+     - drawn layout
+     - CI 5512557
+   * - Carrier error after calibration (%), carrier_error
+     - 256-cycle window, finished within 60 us
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - at most 0.5
+     - model
+     -
+   * - Carrier error after calibration with mismatch (%), carrier_error_mismatch
+     - 5 mismatch samples
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - at most 0.5
+     - model
+     -
+   * - Calibration time (us), calibration_time
+     - from wake-up to done
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - at most 60
+     - model
+     -
+   * - Model against transistors (%), model_agreement
+     - frequency at codes 21 and 42
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - at most 0.5
+     - model and extracted core and bank
+     -
+   * - Failed checks of the logic bench, logic_bench and logic_bench_checks
+     - full search around the model
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - 0 failures, at least 7 checks
+     - model and pesca_cal RTL
+     -
+
+Every row with a figure is met except the drift stretch row. The on/off ratio has 0.3 dB of
+margin at slow, which Design failures explains (On/off margin lost to the tank short). The
+crossings of process, supply, temperature and passives beyond these corners are given in
+Crossings.
+
+Calibration
+-----------
+
+Wake-up
+~~~~~~~
+
+win and target are set before en rises and must hold until done. A wake-up runs as follows.
+
+#. en rises. The transmitter starts, and because tx_data is high until done, the carrier runs and
+   drives the loop during the whole search. The prescaler starts with it.
+#. pesca_cal leaves reset through its synchroniser and raises busy. Both stored counts are
+   cleared and the search starts at code 32.
+#. Each of the six steps tests one bit, from bit 5 down to bit 0. It waits two reference cycles for
+   the bank to settle, opens the window, counts div edges, and waits about four cycles for the
+   count to come back to the clk domain. The bit is kept when the count exceeds target, which
+   means that the carrier is still too high.
+#. After the last step the counts of the two codes on either side of target have both been
+   measured, and the code whose count lies nearer target is kept. busy falls and done rises.
+#. From then on tx_data follows data, and every data edge reaches the keying circuit through one
+   gate. code holds until en falls.
+
+When en falls the transmitter stops and pesca_cal is reset at once: busy and done fall, code
+returns to 0, and the counter and the synchronisers of the div domain are cleared. The next
+rising edge of en starts a new search from its beginning, also when en fell during a search.
+
+Target
+~~~~~~
+
+The target is the number of div edges in one window at the wanted carrier::
+
+    target = f_carrier / 16 x window cycles / 32 MHz
+
+For a 2.45 GHz carrier and the 256-cycle window the target is 2.45 GHz / 16 x 256 / 32 MHz = 1225.
+A target that is not a whole number is rounded, which adds up to half a count of carrier error. A
+target beyond the top of the band gives code 0, and one beyond its bottom gives code 63.
+
+Window
+~~~~~~
+
+Each step takes 2 + window + 4 reference cycles, and a search takes six steps and four cycles to
+start and finish. The window sets the calibration time against the count's resolution.
+
+.. list-table::
+   :header-rows: 1
+
+   * - win[1:0]
+     - Window (cycles)
+     - Step (cycles)
+     - Calibration time (us)
+     - Target at 2.45 GHz
+     - One count at 2.45 GHz (%)
+   * - 0
+     - 256
+     - 262
+     - 49.25
+     - 1225
+     - 0.082
+   * - 1
+     - 128
+     - 134
+     - 25.25
+     - 612.5
+     - 0.163
+   * - 2
+     - 32
+     - 38
+     - 7.25
+     - 153.1
+     - 0.65
+   * - 3
+     - 8
+     - 14
+     - 2.75
+     - 38.3
+     - 2.6
+
+The table is computed from the cycle counts of the logic and a 32 MHz reference. The 256-cycle
+window counts in steps finer than the bank's typical step (0.149 to 0.260 % at tt) and is the
+setting for a normal wake-up. Its computed 49.25 us lies within the 60 us of the calibration_time
+row, which is not yet measured. The 8-cycle window serves the closed-loop run of the logic on the
+transistor transmitter (the closed_loop row). The carrier error after calibration has not been
+measured for any setting yet.
+
+A window in which div does not toggle is read as the previous window's count (Design review, R17).
+The logic's reset test and its OpenROAD flow are not built yet, so no timing or area of pesca_cal
+is given.
+
+Curves
+------
+
+The curves come from single-bench runs whose netlists are those of commit 4eaea19, with the core
+and the bank extracted and each transistor's parallel fingers joined, as signoff/pesca.toml has
+simulated them since commit 3ff277f. They differ from the CI run of the table above in the joined
+fingers and, except the tt tuning run, in the 4 ps step of the tuning records, so their figures
+differ slightly from the table.
+
+.. figure:: pesca_tuning.png
+
+   Carrier frequency against bank code. The points are the twelve codes of the tuning bench, as
+   its zero-crossing counter read them (f_cN_ghz of its run log), from ``signoff sim
+   signoff/pesca.toml tuning --corner CORNER --samples 0``. The tt run recorded at a 2 ps step and
+   the slow run at 4 ps. The fast run was made on commit 4eaea19 on 2026-12-24 at 4 ps, and gave
+   2.5794 GHz at code 0 where the CI run gave 2.5799 GHz. The line is the model,
+   omega^2 = 1/(L C) - (R/L)^2 with C the capacitance at code 0 plus that of every set bit, from
+   the parameters that a run of the calibration bench fitted at tt (L = 5.2 nH, R = 17.38 ohm,
+   696.0 fF at code 0).
+   The parameter file does not record that run's commit. The line lies within 0.03 % of the tt
+   points at the codes of the fit and within 0.27 % at the others (code 63). The model_agreement
+   row is judged at codes 21 and 42 and is not yet measured.
+
+.. figure:: pesca_keying.png
+
+   Loop current of the keying bench at tt and code 63, from ``signoff sim signoff/pesca.toml
+   keying --corner tt --samples 0``. The bench raises en at 20 ns, drops data at 520 ns, raises it
+   again at 1020 ns and drops en at 1520 ns. The dashed lines mark the edges of en and data at
+   half the supply, and the lower panels show the rise after the enable edge and the fall after
+   the first data edge. That run printed rises of 6.74 ns after enable and 7.75 ns after data,
+   falls of 0.71 ns after data and 0.79 ns after enable, an on/off ratio of 31.76 dB and 10.14 mW
+   of active power. The CI run gave falls of 0.91 ns and 0.90 ns and 30.81 dB at tt.
+
+Both curves are drawn by tools/plot_curves.py (``make plots``, with TUNING_TT, TUNING_SLOW,
+TUNING_FAST, MODEL_TT and KEYING_TT naming the run folders and the parameter file).
+
+Layout
+------
+
+.. figure:: pesca_osc_core.png
+
+   Oscillator core, 9708 um2.
+
+.. figure:: pesca_cap_bank.png
+
+   Capacitor bank, 12677 um2.
+
+The layout pictures are drawn by layout/plot.py (``make plots``) from the GDS that ``make layout``
+builds.
