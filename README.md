@@ -28,6 +28,9 @@ sent.
  +-----------------------+
 ```
 
+The PESCA datasheet in doc/ gives the pins, the operating conditions, the electrical
+characteristics, the calibration procedure and the curves.
+
 ## Results
 
 The table comes from spec/table.md of the CI run of 2026-12-24 on commit 5512557 (`bash .ci/run`
@@ -80,7 +83,7 @@ off bank switch sees up to 2.38 V at fast and code 0 (Design review, R16).
 make test    # build, run the project's tests, sign off every configuration, print signoff/pending
 make sim     # search the bank code on the transistor transmitter at typical
 make layout  # draw the core and the bank into build/gds/ (Magic)
-make plots   # pictures of both layouts in doc/ (KLayout)
+make plots   # pictures of both layouts and the tuning and keying curves in doc/ (KLayout)
 make crossings  # tuning, keying, trim and idle at the crossing corners, outside CI
 ```
 
