@@ -11,11 +11,13 @@ FLOW_MAKE = cd $(FLOW_WORK) && env -u MAKEFLAGS -u MAKELEVEL TMPDIR=/tmp PDK_ROO
 
 flow: $(FLOW_RESULTS)/6_final.odb
 
-# every run starts from an empty folder, so no stage of an older run is taken up
+# Every run starts from an empty folder, so no stage of an older run is taken
+# up. The final database is written before the last report, so a failed run
+# removes it, or the next make would take the run as finished.
 $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
-	$(FLOW_MAKE) finish >flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+	$(FLOW_MAKE) finish >flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; rm -f $@; exit 1; }
 	test -s $@
 
 # the flow's folders and views, for benches/flow.tcl
