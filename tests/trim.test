@@ -189,7 +189,7 @@ if {![regexp -line {^wrdata (trim_c(\d+)\.txt) vd iloop$} $text -> file code]} {
     puts "Error: no wrdata line"
     exit 1
 }
-regexp -line {^tran 2p (\S+)n (\S+)n 2p$} $text -> stop from
+regexp -line {^tran \S+ (\S+)n (\S+)n \S+$} $text -> stop from
 if {$mode eq "crash"} {
     exit 1
 }
