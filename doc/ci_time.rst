@@ -17,11 +17,15 @@ Records
      - Record per run
      - Measuring window
    * - tuning
-     - 10 codes of 30 ns, codes 0 and 63 of 38 ns (30 ns in a mismatch sample)
+     - 10 codes of 30 ns, codes 0 and 63 of 38 ns (30 ns in a mismatch sample), 4 ps step
      - 15 to 30 ns, prescaler periods from 5 ns
    * - trim
-     - six or seven search runs of 30 ns, and the final code again to 60 ns
+     - six or seven search runs of 30 ns, and the final code again to 60 ns, 4 ps step
      - carrier 15 to 30 ns, loop current 45 to 60 ns
+   * - calibration
+     - codes 0 and 2^k of 30 ns, one keyed run of 54 ns and, at the nominal corners only, codes 21
+       and 42 of 30 ns, 4 ps step; then the logic bench around the model in Icarus
+     - carrier 15 to 30 ns; the keyed run's whole envelope
    * - cosim
      - 0.98 us at a 5 ps maximum step
      - the two 8-cycle windows of the logic
@@ -29,16 +33,18 @@ Records
      - 1.6 us at a 5 ps maximum step
      - the whole record
    * - drift
-     - two runs of 50 ns
+     - two runs of 50 ns, 4 ps step
      - 35 to 50 ns
    * - noise
-     - 50 ns and .noise at one frequency
+     - 50 ns and .noise at one frequency, 4 ps step
      - 35 to 50 ns
+   * - bias
+     - three runs of 30 ns at a 5 ps step
+     - 25 to 30 ns
    * - idle
      - 0.3 us at a 1 ns step
      - 200 to 300 ns
 
-The tuning and trim decks keep a 2 ps maximum step, which the 0.18 % steps at the carry codes need.
 After the kick the envelope is flat within 0.1 % from about 5 ns at tt and 14 ns at slow, but the
 carrier frequency still settles with a time constant of about 4 ns. At tt a window of 5 to 20 ns
 reads 0.08 % low, and one of 15 to 30 ns reads within 0.01 % of the settled value. Every window is
@@ -50,58 +56,49 @@ of its window agreeing within 0.1 %.
 The prescaler starts from an arbitrary state and may count 17 in its first period after the kick.
 The division is counted from 5 ns on, over at least three periods. Mismatch samples judge only the
 tuning steps, so their decks leave out the prescaler record (the deck reads ``MC_MM_SWITCH``) and
-their post prints no division (it reads ``SIGNOFF_SEED``).
+their post prints no division (it reads ``SIGNOFF_SEED``). A mismatch sample of the calibration
+bench runs only what carrier_error_mismatch needs: it leaves out codes 21 and 42.
 
-A cosim record at a 10 ps step read the carrier 0.17 % low and moved the second count from 36 to
-37, while 5 ps moved the carrier by 0.04 % and left both counts as at 2 ps.
+Simulated netlists and step
+---------------------------
 
-CPU time per run
-----------------
-
-The times below are the user and system time of ``signoff sim signoff/pesca.toml BENCH --corner
-CORNER --samples 0 -j 1`` on the schematic circuits of commit d8c5567, measured with ``time`` on
-2026-12-24 while other simulations shared the eight cores. Every pair was run on the same circuit.
+Magic extracts every finger of a drawn transistor as a device of its own, 210 fingers in the core
+and 88 in the bank. tools/join_fingers.tcl (``make joined``) joins the parallel fingers of each
+device into one kit device with the finger's width and length, the mean junction areas and
+perimeters, and ``mult`` and ``m`` set to the number of fingers, so that a mismatch sample draws
+for the device's whole area. signoff/pesca.toml simulates these joined netlists. Against the
+whole extraction, on the same commit and at tt (single-bench runs of 2026-12-24):
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and corner
-     - Before
-     - After
-     - Figures
-   * - tuning, tt
-     - 7.6 min (12 codes of 62 ns)
-     - 3.8 min
-     - every f_cN_ghz within 0.006 %, steps within 0.0003 points, division 16
-   * - tuning, slow
-     -
-     - 3.6 min
-     - every code oscillates, code 63 at 2.1447 GHz
-   * - tuning, fast
-     -
-     - 3.9 min
-     - code 63 at 2.3554 GHz
-   * - tuning, slow mismatch sample
-     -
-     - 3.7 to 4.2 min (file times of the run folders)
-     - no prescaler record
-   * - trim, tt
-     - 4.0 min (six runs of 60 ns)
-     - 3.1 min
-     - same code, carrier within 0.005 %, loop current within 0.05 %
-   * - cosim, tt
-     - 13.2 min (2 ps to 1.02 us)
-     - 6.4 min
-     - same codes and counts, carrier within 0.04 %
+   * - Run
+     - Whole extraction
+     - Joined fingers
+   * - tuning at tt, 2 ps step
+     - 11.8 min
+     - 4.7 min; every frequency 0.008 % higher, every step within 0.0002 points
+   * - step from code 15 to 16 at tt
+     - 0.1551 % at 2 ps
+     - 0.1553 % at 4 ps; the frequencies 0.026 % lower than at 2 ps
+   * - keying ring-down deck at tt
+     - on and off rms
+     - the same within 0.1 %
+
+The tuning, trim, calibration, drift and noise records then moved from a 2 ps to a 4 ps maximum
+step, which moves every frequency by about the same amount and leaves the steps as they were. The
+keying and cosim records stay at 5 ps. A cosim record at a 10 ps step read the carrier 0.17 % low
+and moved the second count from 36 to 37, while 5 ps moved the carrier by 0.04 % and left both
+counts as at 2 ps.
 
 Whole run
 ---------
 
-The CPU times below are the wall times of the run folders of the CI run of 2026-12-24 on commit
-5512557 (``bash .ci/run`` in a clean clone), taken from the files' times, with eight runs sharing
-the eight cores for most of it. That run simulated the core and the bank extracted, which holds
-about 500 wiring capacitors more than the schematic and made each run two to three times slower
-than the schematic runs above.
+The CI run of 2026-12-24 on commit ffdfbb8 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
+timed by ``/usr/bin/time -v``) took 28 min 20 s of wall time and 146 CPU minutes (8700 s of user
+and 75 s of system time) on 8 cores, and ended with SIGNOFF PASS for all three configurations. The
+CPU minutes of each bench below are the spans of the files in its run folders, from the first
+file written to the last, each run on one ngspice thread while others shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -110,36 +107,46 @@ than the schematic runs above.
      - Runs
      - CPU minutes
    * - tuning
-     - 3 corners and 3 x 5 mismatch samples, 12 to 13 min each
-     - 222
+     - 3 corners and 3 x 5 mismatch samples, 2.4 to 2.7 min each
+     - 45
+   * - calibration
+     - 3 corners (2.5 to 2.7 min) and 3 x 5 mismatch samples (2.0 to 2.4 min)
+     - 41
    * - keying
-     - 3 corners, 26 to 31 min each
-     - 85
-   * - trim
-     - 3 corners, 9 to 10 min each
-     - 28
+     - 3 corners, 8.8 to 10.0 min each
+     - 29
    * - cosim
      - tt
-     - 22
+     - 8
+   * - trim
+     - 3 corners, 1.9 to 2.2 min each
+     - 6
    * - noise and drift
      - 3 corners each
-     - 21
+     - 4
+   * - flow
+     - once (OpenROAD on two cores, both Liberty corners)
+     - 2.5
    * - bias
      - 3 corners
-     - 3
-   * - idle and the planted idle fault
-     - fast
-     - under 1
-   * - drawn blocks (DRC, LVS, extraction, their benches and the layout fault)
+     - 1
+   * - idle and reset
+     - fast; once
+     - under 0.1
+   * - the three planted faults of signoff/pesca.toml
+     - the bank fault rebuilds the layout and runs the calibration bench at three corners
+     - about 6 of wall time
+   * - drawn blocks (DRC, LVS, extraction, their benches and the bank's planted fault)
      - once each
-     - about 2
+     - under 1 of wall time
    * - layout, RTL build and the project's tests
      - once
      - about 1
 
-That run took 67 minutes of wall time and 393 CPU minutes, over the aim of 30 minutes. Its keying
-and cosim runs started only after the tuning runs had taken the cores for about 25 minutes, and
-they set the end. Listing the keying and cosim benches first in signoff/pesca.toml (commit 703c255)
-did not change that, because signoff still started the tuning runs first. The sum of about 390 CPU
-minutes bounds a run on eight cores at about 50 minutes even with the best order. The tuning samples are the largest part, and
-shortening their extracted runs is the next step for the CI time.
+The spec check of signoff/pesca.toml took 1303 s and its faults 338 s. The keying runs are the
+longest single runs and started after the first tuning and calibration runs, so they set the end
+of the spec check.
+
+Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
+minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and
+the keying runs 85.
