@@ -147,3 +147,20 @@ every corner, but with 0.3 dB of margin at slow. The short deck judged one data 
 of the carrier, and the bench's edges fall at other phases, so the deck's gain was not a real one.
 Taking the short out again needs a whole CI run of its own and is left to the next change of the
 driver.
+
+On/off ratio set by the carrier's phase at the data edge
+--------------------------------------------------------
+
+Between two keying runs at tt whose circuits differ only in how the extracted core and bank are
+netlisted (every parallel finger apart, or the fingers of one device joined, which moves every
+frequency by 0.008 %), the on/off ratio moved from 30.81 dB to 31.76 dB. A short ngspice deck at
+slow and code 63, with the joined core and bank, the schematic driver and keying circuit and one
+data fall, moved the data edge through five phases of the carrier and read the off bit's
+equivalent ratio at each: 30.40 to 30.81 dB. Damp rises 190 ps and key falls 271 ps after the data
+pin's 50 % crossing at every phase, so the delay of the gates does not move with the phase; what
+moves is the energy left in the loop at the moment the clamp closes. Doubling the nand's data PMOS
+(and the driver's pull-down gate xpd) gave 30.31 to 30.91 dB, no better, and was not kept. The
+row's margin at slow is therefore about 0.4 dB either way with the phase at which the bench's data
+edges happen to fall, and a keying figure moves by that much when anything shifts the carrier by a
+few picoseconds. Closing the loop clamp before the tail is released, so that the loop is damped
+from the first picosecond of an off bit, is the fix left for the next change of the driver.
