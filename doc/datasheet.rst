@@ -212,16 +212,16 @@ The characteristics below are given at the specification's three corners.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of 2026-12-24 on commit 5512557 (``bash .ci/run`` in a
-clean clone), as ``signoff run`` printed them. That run ended with SIGNOFF FAIL only because the
-planted idle fault's patch no longer applied to the keying circuit. In that run every transistor
-figure is from the whole transmitter in ngspice with the oscillator core and the capacitor bank
-extracted from their layouts and the keying circuit, the driver and the prescaler as schematics,
-written "extracted core and bank" below. The rows of the model and of the calibration logic wait
-for the real-number model and the self-checking bench around it, so they are not yet measured. A
-corner left empty is one at which the specification does not set the row. Limits are the
-specification's unless the row is marked as the project's own or as a stretch row, which is
-printed and gates nothing.
+Every figure below comes from the CI run of 2026-12-24 on commit ffdfbb8 (``bash .ci/run`` in a
+clean clone), as ``signoff run`` printed them and its run folders hold them. That run ended with
+SIGNOFF PASS. Every transistor figure is from the whole transmitter in ngspice with the oscillator
+core and the capacitor bank extracted from their layouts, the parallel fingers of each transistor
+joined, and the keying circuit, the driver and the prescaler as schematics, written "extracted core
+and bank" below. The calibration figures come from the real-number model, whose parameters the
+calibration bench fits at each corner and mismatch sample from runs of the extracted core and bank,
+around the RTL of pesca_cal. A corner left empty is one at which the specification does not set
+the row. Limits are the specification's unless the row is marked as the project's own or as a
+stretch row, which is printed and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -237,28 +237,28 @@ printed and gates nothing.
      - Run
    * - Highest carrier (GHz), tuning_top
      - code 0
-     - 2.5920
-     - 2.5653
-     - 2.5799
+     - 2.5915
+     - 2.5647
+     - 2.5794
      - at least 2.5235
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Lowest carrier (GHz), tuning_bottom
      - code 63
-     - 2.2713
-     - 2.1645
-     - 2.3366
+     - 2.2710
+     - 2.1643
+     - 2.3363
      - at most 2.3765
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Largest step between adjacent codes (%), step_max
      - adjacent pairs among codes 0 to 4, 7 and 8, 15 and 16, 31 and 32
      - 0.260
-     - 0.349
+     - 0.348
      - 0.206
      - at most 0.4
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Smallest step between adjacent codes (%), step_min
      - as step_max, signed along the code
      - 0.149
@@ -266,23 +266,23 @@ printed and gates nothing.
      - 0.067
      - at least 0
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Largest step with mismatch (%), step_max_mismatch
      - worst of 5 mismatch samples
      - 0.263
-     - 0.350
+     - 0.351
      - 0.207
      - at most 0.4
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Smallest step with mismatch (%), step_min_mismatch
      - worst of 5 mismatch samples
-     - 0.141
-     - 0.288
-     - 0.063
+     - 0.144
+     - 0.289
+     - 0.064
      - at least 0
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Prescaler division, divide_min and divide_max
      - codes 0 and 63
      - 16
@@ -290,15 +290,63 @@ printed and gates nothing.
      - 16
      - exactly 16
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
+   * - Carrier error after calibration (%), carrier_error
+     - 2.45 GHz, target 1225, 256-cycle window
+     - 0.0459
+     - 0.0095
+     - 0.0029
+     - at most 0.5
+     - model fitted to the extracted core and bank
+     - CI ffdfbb8
+   * - Carrier error after calibration with mismatch (%), carrier_error_mismatch
+     - worst of 5 mismatch samples, each fitted on its own
+     - 0.1302
+     - 0.0909
+     - 0.0901
+     - at most 0.5
+     - model fitted to the extracted core and bank
+     - CI ffdfbb8
+   * - Calibration time (us), calibration_time
+     - from the rise of en to done, 256-cycle window
+     - 49.243
+     - 49.243
+     - 49.243
+     - at most 60
+     - model and pesca_cal RTL
+     - CI ffdfbb8
+   * - Model against transistors (%), model_agreement
+     - frequency at codes 21 and 42, which the fit does not use
+     - 0.1013
+     - 0.0549
+     - 0.0350
+     - at most 0.5
+     - model and extracted core and bank
+     - CI ffdfbb8
+   * - Failed checks of the logic bench, logic_bench
+     - every case of the bench around the model
+     - 0
+     - 0
+     - 0
+     - 0
+     - model and pesca_cal RTL
+     - CI ffdfbb8
+   * - Checks of the logic bench, logic_bench_checks
+     - as logic_bench
+     - 100
+     - 100
+     - 100
+     - at least 7
+     - model and pesca_cal RTL
+     - CI ffdfbb8
    * - Carrier error at the code found on transistors (%), carrier_on_transistors
      - 2.45 GHz, search of the bank code on the transmitter
-     - 0.028 (code 26)
-     - 0.130 (code 15)
-     - 0.029 (code 32)
+     - 0.0438 (code 26)
+     - 0.1125 (code 15)
+     - 0.0122 (code 32)
      - at most 0.5
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Search decisions right, closed_loop
      - two steps of pesca_cal through d_cosim, 8-cycle window
      - 2
@@ -306,7 +354,7 @@ printed and gates nothing.
      -
      - at least 2
      - extracted core and bank, pesca_cal RTL
-     - CI 5512557
+     - CI ffdfbb8
    * - Loop current (mA rms), loop_current
      - at the code found on transistors
      -
@@ -314,15 +362,15 @@ printed and gates nothing.
      -
      - at least 4
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Rise after enable (ns), rise_enable
      - code 63, envelope to 90 % from a 10 mV differential imbalance
-     - 6.75
-     - 10.01
+     - 6.74
+     - 10.00
      - 5.31
      - at most 40
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Rise after data (ns), rise_data
      - as rise_enable
      - 7.75
@@ -330,31 +378,31 @@ printed and gates nothing.
      - 5.91
      - at most 40
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Fall after data (ns), fall_data
      - code 63, envelope down 20 dB
-     - 0.91
-     - 0.70
-     - 0.69
+     - 0.71
+     - 0.87
+     - 0.81
      - at most 40
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Fall after enable (ns), fall_enable
      - as fall_data
-     - 0.90
-     - 0.95
-     - 0.73
+     - 0.79
+     - 0.92
+     - 0.83
      - at most 40
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Loop current on/off ratio (dB), on_off
      - code 63, 2 Mb/s, whole bits with their ring-down
-     - 30.81
-     - 30.30
-     - 33.25
+     - 31.76
+     - 30.38
+     - 32.68
      - at least 30
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Active power (mW), active_power
      - code 63, keyed on, from vdd with the iref source
      - 10.14
@@ -362,7 +410,7 @@ printed and gates nothing.
      -
      - at most 35
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Disabled supply current (uA), idle_current
      - en low, code 0, from vdd with the iref source
      -
@@ -370,7 +418,7 @@ printed and gates nothing.
      - 1.37
      - at most 5
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Bias settled from either rail (mV), bias_startup
      - code 32, 30 ns after enable
      - 1.26
@@ -378,15 +426,15 @@ printed and gates nothing.
      - 0.25
      - at most 10 (project)
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Tail headroom, Vds less Vdsat (mV), tail_headroom
      - code 32, oscillating
      - 370
-     - 277
+     - 278
      - 534
      - at least 50 (project)
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Oscillator tail current (mA), osc_tail
      - code 32, oscillating
      - 1.90
@@ -394,7 +442,7 @@ printed and gates nothing.
      - 2.11
      - 1.6 to 2.4 (project)
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Phase noise (dBc/Hz), phase_noise
      - 1 MHz offset, code 32, estimate from .noise
      - -115.0
@@ -402,15 +450,15 @@ printed and gates nothing.
      - -114.6
      - at most -100 (stretch)
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Carrier drift (%), drift
      - 0 to 70 C, code 32
      - 0.96
-     - 0.14
+     - 0.13
      - 1.50
      - at most 0.3 (stretch)
      - extracted core and bank
-     - CI 5512557
+     - CI ffdfbb8
    * - Area (um2), core_area and bank_area
      - oscillator core, capacitor bank
      - 9708, 12677
@@ -418,52 +466,50 @@ printed and gates nothing.
      -
      - none
      - drawn layout
-     - CI 5512557
-   * - Carrier error after calibration (%), carrier_error
-     - 256-cycle window, finished within 60 us
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - at most 0.5
-     - model
-     -
-   * - Carrier error after calibration with mismatch (%), carrier_error_mismatch
-     - 5 mismatch samples
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - at most 0.5
-     - model
-     -
-   * - Calibration time (us), calibration_time
-     - from wake-up to done
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - at most 60
-     - model
-     -
-   * - Model against transistors (%), model_agreement
-     - frequency at codes 21 and 42
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - at most 0.5
-     - model and extracted core and bank
-     -
-   * - Failed checks of the logic bench, logic_bench and logic_bench_checks
-     - full search around the model
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - 0 failures, at least 7 checks
-     - model and pesca_cal RTL
-     -
+     - CI ffdfbb8
 
-Every row with a figure is met except the drift stretch row. The on/off ratio has 0.3 dB of
-margin at slow, which Design failures explains (On/off margin lost to the tank short). The
-crossings of process, supply, temperature and passives beyond these corners are given in
-Crossings.
+Every row is met except the drift stretch row, which the calibration at every wake-up removes. The
+on/off ratio has 0.4 dB of margin at slow, and it moves by about that much with the phase of the
+carrier at the data edges (Design failures). The crossings of process, supply, temperature and
+passives beyond these corners are given in Crossings.
+
+Calibration logic
+~~~~~~~~~~~~~~~~~
+
+pesca_cal was taken through the stock OpenROAD flow on sky130_fd_sc_hd in the same CI run (the
+flow bench) and timed with parasitics from its routed wires, each Liberty corner alone with a 5 %
+derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - Routing violations, route_violations
+     - 0
+     - 0
+     - CI ffdfbb8
+   * - Setup and hold slack at the slow Liberty corner (ns)
+     - 2.138, 0.240
+     - at least 0
+     - CI ffdfbb8
+   * - Setup and hold slack at the fast Liberty corner (ns)
+     - 4.424, 0.093
+     - at least 0
+     - CI ffdfbb8
+   * - Flip-flops
+     - 78 (61 on clk, 17 on div)
+     -
+     - CI ffdfbb8
+   * - Unknown output bits after reset, reset_unknowns, with 9 bits checked
+     - 0
+     - 0
+     - CI ffdfbb8
+
+The reference clock is constrained at 32 MHz and div at 5.5 ns, the period of a 2.9 GHz carrier
+divided by 16. Calibration logic flow gives the constraints.
 
 Calibration
 -----------
@@ -478,9 +524,11 @@ win and target are set before en rises and must hold until done. A wake-up runs 
 #. pesca_cal leaves reset through its synchroniser and raises busy. Both stored counts are
    cleared and the search starts at code 32.
 #. Each of the six steps tests one bit, from bit 5 down to bit 0. It waits two reference cycles for
-   the bank to settle, opens the window, counts div edges, and waits about four cycles for the
-   count to come back to the clk domain. The bit is kept when the count exceeds target, which
-   means that the carrier is still too high.
+   the bank to settle, opens the window, counts div edges, waits three cycles for the count to
+   come back to the clk domain and decides in the fourth. The bit is kept when the count exceeds
+   target, which means that the carrier is still too high. A count is read only when the
+   window's gate was seen to come back through the div domain; otherwise it reads 0 and the bit
+   is cleared, so a div that stops never leaves a stale count (Design review, R17).
 #. After the last step the counts of the two codes on either side of target have both been
    measured, and the code whose count lies nearer target is kept. busy falls and done rises.
 #. From then on tx_data follows data, and every data edge reaches the keying circuit through one
@@ -543,47 +591,38 @@ start and finish. The window sets the calibration time against the count's resol
 
 The table is computed from the cycle counts of the logic and a 32 MHz reference. The 256-cycle
 window counts in steps finer than the bank's typical step (0.149 to 0.260 % at tt) and is the
-setting for a normal wake-up. Its computed 49.25 us lies within the 60 us of the calibration_time
-row, which is not yet measured. The 8-cycle window serves the closed-loop run of the logic on the
-transistor transmitter (the closed_loop row). The carrier error after calibration has not been
-measured for any setting yet.
-
-A window in which div does not toggle is read as the previous window's count (Design review, R17).
-The logic's reset test and its OpenROAD flow are not built yet, so no timing or area of pesca_cal
-is given.
+setting for a normal wake-up. The logic bench around the model measured 49.243 us from the rise of
+en to done at every corner, and a carrier error of at most 0.046 % at the nominal corners and
+0.130 % over the mismatch samples (Electrical characteristics). The bench also runs each of the
+other window settings to done, and checks their time and that each ends on the code nearest its
+target within one count; their carrier error grows with the coarser count and is not a row of the
+specification. The 8-cycle window serves the closed-loop run of the logic on
+the transistor transmitter (the closed_loop row).
 
 Curves
 ------
 
-The curves come from single-bench runs whose netlists are those of commit 4eaea19, with the core
-and the bank extracted and each transistor's parallel fingers joined, as signoff/pesca.toml has
-simulated them since commit 3ff277f. They differ from the CI run of the table above in the joined
-fingers and, except the tt tuning run, in the 4 ps step of the tuning records, so their figures
-differ slightly from the table.
+Both curves come from the run folders of the CI run of 2026-12-24 on commit ffdfbb8, the run of
+the table above.
 
 .. figure:: pesca_tuning.png
 
-   Carrier frequency against bank code. The points are the twelve codes of the tuning bench, as
-   its zero-crossing counter read them (f_cN_ghz of its run log), from ``signoff sim
-   signoff/pesca.toml tuning --corner CORNER --samples 0``. The tt run recorded at a 2 ps step and
-   the slow run at 4 ps. The fast run was made on commit 4eaea19 on 2026-12-24 at 4 ps, and gave
-   2.5794 GHz at code 0 where the CI run gave 2.5799 GHz. The line is the model,
-   omega^2 = 1/(L C) - (R/L)^2 with C the capacitance at code 0 plus that of every set bit, from
-   the parameters that a run of the calibration bench fitted at tt (L = 5.2 nH, R = 17.38 ohm,
-   696.0 fF at code 0).
-   The parameter file does not record that run's commit. The line lies within 0.03 % of the tt
-   points at the codes of the fit and within 0.27 % at the others (code 63). The model_agreement
-   row is judged at codes 21 and 42 and is not yet measured.
+   Carrier frequency against bank code. The points are the twelve codes of the tuning bench at
+   each corner, as its zero-crossing counter read them (f_cN_ghz of its post log). The line is the
+   model, omega^2 = 1/(L C) - (R/L)^2 with C the capacitance at code 0 plus that of every set bit,
+   from the parameters that the calibration bench fitted at tt in the same run (L = 5.2 nH,
+   R = 17.38 ohm). The line passes through the tt points at codes 0 and 2^k, which the fit uses,
+   lies within 0.10 % of the transistors at codes 21 and 42 (model_agreement) and 0.29 % above
+   them at code 63 (2.2776 GHz against 2.2710 GHz).
 
 .. figure:: pesca_keying.png
 
-   Loop current of the keying bench at tt and code 63, from ``signoff sim signoff/pesca.toml
-   keying --corner tt --samples 0``. The bench raises en at 20 ns, drops data at 520 ns, raises it
-   again at 1020 ns and drops en at 1520 ns. The dashed lines mark the edges of en and data at
-   half the supply, and the lower panels show the rise after the enable edge and the fall after
-   the first data edge. That run printed rises of 6.74 ns after enable and 7.75 ns after data,
-   falls of 0.71 ns after data and 0.79 ns after enable, an on/off ratio of 31.76 dB and 10.14 mW
-   of active power. The CI run gave falls of 0.91 ns and 0.90 ns and 30.81 dB at tt.
+   Loop current of the keying bench at tt and code 63. The bench raises en at 20 ns, drops data
+   at 520 ns, raises it again at 1020 ns and drops en at 1520 ns. The dashed lines mark the edges
+   of en and data at half the supply, and the lower panels show the rise after the enable edge and
+   the fall after the first data edge. That run printed rises of 6.74 ns after enable and 7.75 ns
+   after data, falls of 0.71 ns after data and 0.79 ns after enable, an on/off ratio of 31.76 dB
+   and 10.14 mW of active power.
 
 Both curves are drawn by tools/plot_curves.py (``make plots``, with TUNING_TT, TUNING_SLOW,
 TUNING_FAST, MODEL_TT and KEYING_TT naming the run folders and the parameter file).

@@ -57,15 +57,16 @@ every corner with the mismatch samples.
      - En low resets pesca_cal asynchronously, including the div-domain counter, released through
        a synchroniser.
      - wake_again of the logic testbench around the model
-     - Met on the tt parameters (Real-number model). The new search ends on code 26, 49.25 us
-       after the second rise. The calibration rows that run it at every corner are pending.
+     - Met. The calibration bench runs the case on the parameters that it fits at tt, slow and
+       fast, with no failure, and the search after the second rise ends 49.25 us after it (CI run
+       of commit ffdfbb8).
    * - R6
      - With targets beyond the band the nearest-code choice reads a count that was never taken.
      - moderate
      - Both counts are cleared at every wake-up. No bit kept gives code 0, none cleared gives 63.
      - band_top and band_bottom of the logic testbench, with targets 1400 and 1000
-     - Met on the tt parameters, with codes 0 and 63. The calibration rows that run them at every
-       corner are pending.
+     - Met at tt, slow and fast, with codes 0 and 63 (the calibration bench in the CI run of
+       commit ffdfbb8).
    * - R7
      - A target two counts from both decisions makes both go the same way, so logic that always
        keeps its bit passes.
@@ -99,16 +100,17 @@ every corner with the mismatch samples.
      - The reset test prints outputs_checked, and both scripts exit non-zero when their results
        are missing.
      - reset_unknowns with its project row, route_violations
-     - The reset test is built and meets both rows, and its script fails on a missing compile,
-       simulation or figure (tests/reset.test). The flow is not built yet and is listed in
-       signoff/pending.
+     - Met. The reset test reads 0 unknown of 9 output bits checked, and its script fails on a
+       missing compile, simulation or figure (tests/reset.test). The flow bench exits non-zero
+       when the routed database or a report is missing (tests/flow.test), and reads 0 routing
+       violations (CI run of commit ffdfbb8).
    * - R11
      - The CI time rested on an assumed simulation rate.
      - moderate
      - The rate of one tuning run is measured and the CI table rebuilt (CI time).
      - the CI wall time at every landing
-     - Measured. The CI run of commit 5512557 took 67 minutes and 393 CPU minutes, with the core
-       and the bank extracted, over the aim of 30 minutes (CI time).
+     - Measured. The CI run of commit ffdfbb8 took 28 min 20 s and 146 CPU minutes on 8 cores,
+       with the core and the bank extracted (CI time).
 
 Review of the first schematic
 -----------------------------
@@ -159,8 +161,10 @@ the calibration logic, and its figures come from the logic testbench around the 
        and check that the envelope and the frequency are settled in their windows. The cosim
        deck runs at a 5 ps step (CI time).
      - the CI wall time of every landing
-     - Open. The records are shortened, but the extracted core and bank made every run two to three
-       times slower, and the CI run of commit 5512557 took 67 minutes (CI time).
+     - Met. The extracted core and bank made every run two to three times slower, and the CI run
+       of commit 5512557 took 67 minutes. The parallel fingers of each extracted transistor are
+       now joined into one kit device and the settled records step at 4 ps, and the CI run of
+       commit ffdfbb8, with the model, the reset test and the flow, took 28 min 20 s (CI time).
    * - R15
      - The idle bench held code 63, where the logic leaves code 0 while disabled.
      - minor
@@ -174,7 +178,8 @@ the calibration logic, and its figures come from the logic testbench around the 
        band. The reason is given below the table.
      - bank_oxide_c0_v and pair_oxide_c0_v of the tuning bench
      - Recorded. 2.38 V on the bank switches and 1.11 V on the pair devices at fast and code 0,
-       2.00 V and 1.03 V at code 63 (tuning at fast on commit e4a404f).
+       2.00 V and 1.03 V at code 63 (tuning at fast in the CI run of commit ffdfbb8). The most at
+       a crossing is 2.50 V, at ff_cold_high_passives (Crossings).
    * - R17
      - A window in which div stops reads the previous window's count.
      - moderate
@@ -183,9 +188,10 @@ the calibration logic, and its figures come from the logic testbench around the 
        drain lasts a fixed three cycles, so a step stays 262 cycles, and a div that stops with the
        gate open can no longer hold the search in the drain.
      - dead_window and stopped_window of the logic testbench
-     - Fixed. On the tt parameters the decision with div held low reads 0, clears its bit and
-       records 0 as its neighbour count, and done comes 49.25 us after en with div stopped in a
-       window. The logic before the fix fails both cases.
+     - Fixed. The decision with div held low reads 0, clears its bit and records 0 as its
+       neighbour count, and done comes 49.25 us after en with div stopped in a window, on the
+       parameters of tt, slow and fast (CI run of commit ffdfbb8). The logic before the fix fails
+       both cases.
 
 The off bank switch at code 0 holds its middle nodes at vdd through 25 kohm, and the tank swing
 reaches them through the unit MIM, so its gate oxide sees vdd plus about 0.4 V at the peaks of the
@@ -266,15 +272,16 @@ switched loop MIM). It worked cases in its own ngspice decks with the extracted 
        harder, the loop gets a damping gate across its terminals, and the tank is shorted while
        key is low.
      - on_off at every corner
-     - Met with little margin: 30.30 dB at slow, 30.81 dB at tt and 33.25 dB at fast in the CI
-       run of commit 5512557. The tank short lowered the figure (Design failures).
+     - Met with little margin: 30.38 dB at slow, 31.76 dB at tt and 32.68 dB at fast in the CI
+       run of commit ffdfbb8. The tank short lowered the figure, and the figure moves by about
+       0.4 dB with the carrier's phase at the data edges (Design failures).
    * - R23
      - The bank's step from code 15 to 16 at slow is 0.415 to 0.424 %, over the 0.4 % limit.
      - moderate
      - Wider plates on bank bits 0 to 2 and bit 5 (Design failures, carry steps).
      - step_max and step_max_mismatch at slow
-     - Met. The largest step at slow is 0.349 %, and 0.350 % over five samples, in the CI run of
-       commit 5512557.
+     - Met. The largest step at slow is 0.348 %, and 0.351 % over five samples, in the CI run of
+       commit ffdfbb8.
    * - R24
      - About 1 mm of off channel does not keep the disabled current under 5 uA. One 60 um
        pfet_01v8 at 0.15 um leaks 1.51 uA at fast.

@@ -226,6 +226,48 @@ the logic of commit 3ff277f, before the fix of R17 (Design review), and its coun
 count that a decision reads, the same testbench fails dead_window_decision3, which reads the
 previous window's 1251 counts and keeps bit 3, and stopped_window never reaches done.
 
+In the CI run of 2026-12-24 on commit ffdfbb8 the calibration bench fitted the model at each
+corner from the extracted core and bank, and the testbench around it made 100 checks with no
+failure at tt, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - carrier_error_pct, code found
+     - 0.0459
+     - 0.0095
+     - 0.0029
+   * - model_error_pct, codes 21 and 42
+     - 0.1013
+     - 0.0549
+     - 0.0350
+   * - done_us
+     - 49.243
+     - 49.243
+     - 49.243
+   * - delay_s, growth_s, decay_s (ns)
+     - 3.56, 0.253, 0.376
+     - 6.74, 0.246, 0.536
+     - 2.48, 0.246, 0.342
+   * - amplitude_v
+     - 0.936
+     - 0.784
+     - 0.983
+   * - div_level_v (mV)
+     - 10.07
+     - 0.21
+     - 10.33
+
+At tt and fast the prescaler's first period, counted back from its first edge, opened at or
+before the enable edge, so the bench sets the level to the imbalance itself (10.07 and 10.33 mV).
+At slow it opened while the envelope read 0.21 mV, below the 9.44 mV imbalance, which the model
+reads as a prescaler that runs from the end of the delay. Either way div runs long before the first window,
+two reference cycles after the start, so the level moves no calibration figure.
+
 The model's own tests (tests/model.test, run by ``make check``) check the carrier, the div period
 and phase over 1000 periods, a code change between edges, the envelope, the div start and stop
 times and the loop current against their equations on tests/cases/model_round.params, and every

@@ -33,49 +33,66 @@ characteristics, the calibration procedure and the curves.
 
 ## Results
 
-The table comes from spec/table.md of the CI run of 2026-12-24 on commit 5512557 (`bash .ci/run`
-in a clean clone, 67 min of wall time and 393 CPU minutes on 8 cores). The oscillator core and the
-capacitor bank are simulated as extracted layouts, and the keying circuit, the driver, the
-prescaler and the kit cells of the benches from their netlists. A row is worst over the tt, slow
-and fast corners, and the mismatch rows over five samples at each. That run ended with SIGNOFF FAIL
-only because the planted idle fault's patch no longer applied to the keying circuit. Commit 703c255
-rebases the patch, and with it the idle bench at fast reads 401.5 uA against 1.37 uA without it.
+The table comes from spec/table.md and the run folders of the CI run of 2026-12-24 on commit
+ffdfbb8 (`bash .ci/run` in a clean clone with an empty HOME, 28 min 20 s of wall time and 146 CPU
+minutes on 8 cores), which ended with SIGNOFF PASS for signoff/pesca.toml and both drawn blocks.
+The oscillator core and the capacitor bank are simulated as extracted layouts with the parallel
+fingers of each transistor joined (CI time), and the keying circuit, the driver, the prescaler and
+the kit cells of the benches from their netlists. signoff marks each transistor row "met on the
+schematic", its word for a simulated row; the core and the bank in them are the extracted ones. A
+mismatch row is the worst of five samples at each corner. The model rows come from the real-number
+model fitted at each corner and sample by the calibration bench.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| tuning_top | at least 2.5235 GHz | 2.5920 | 2.5653 | 2.5799 | met |
-| tuning_bottom | at most 2.3765 GHz | 2.2713 | 2.1645 | 2.3366 | met |
-| step_max | at most 0.4 % | 0.260 | 0.349 | 0.206 | met |
-| step_min | at least 0 % | 0.149 | 0.294 | 0.067 | met |
-| step_max_mismatch | at most 0.4 % | 0.263 | 0.350 | 0.207 | met, 5 samples each |
-| step_min_mismatch | at least 0 % | 0.141 | 0.288 | 0.063 | met, 5 samples each |
-| divide_min, divide_max | 16 | 16 | 16 | 16 | met |
-| carrier_on_transistors | at most 0.5 % | 0.028 (code 26) | 0.130 (code 15) | 0.029 (code 32) | met |
-| closed_loop | at least 2 | 2 | | | met |
-| loop_current | at least 4 mA | | 10.62 | | met |
-| rise_enable | at most 40 ns | 6.75 | 10.01 | 5.31 | met |
-| rise_data | at most 40 ns | 7.75 | 10.89 | 5.91 | met |
-| fall_data | at most 40 ns | 0.91 | 0.70 | 0.69 | met |
-| fall_enable | at most 40 ns | 0.90 | 0.95 | 0.73 | met |
-| on_off | at least 30 dB | 30.81 | 30.30 | 33.25 | met |
-| active_power | at most 35 mW | 10.14 | | | met |
-| idle_current | at most 5 uA | | | 1.37 | met |
-| bias_startup (project) | at most 10 mV | 1.26 | 2.48 | 0.25 | met |
-| tail_headroom (project) | at least 50 mV | 370 | 277 | 534 | met |
-| osc_tail (project) | 1.6 to 2.4 mA | 1.90 | 1.66 | 2.11 | met |
-| phase_noise (stretch) | at most -100 dBc/Hz | -115.0 | -114.6 | -114.6 | met, an estimate from .noise |
-| drift (stretch) | at most 0.3 % | 0.96 | 0.14 | 1.50 | missed |
-| core_area, bank_area (stretch) | no limit | 9708 um2, 12677 um2 | | | measured |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| tuning_top | at least 2.5235 GHz | 2.5915 | 2.5647 | 2.5794 | extracted | met |
+| tuning_bottom | at most 2.3765 GHz | 2.2710 | 2.1643 | 2.3363 | extracted | met |
+| step_max | at most 0.4 % | 0.260 | 0.348 | 0.206 | extracted | met |
+| step_min | at least 0 % | 0.149 | 0.294 | 0.067 | extracted | met |
+| step_max_mismatch | at most 0.4 % | 0.263 | 0.351 | 0.207 | extracted | met, 5 samples each |
+| step_min_mismatch | at least 0 % | 0.144 | 0.289 | 0.064 | extracted | met, 5 samples each |
+| divide_min, divide_max | 16 | 16 | 16 | 16 | extracted | met |
+| carrier_error | at most 0.5 % | 0.0459 | 0.0095 | 0.0029 | model | met |
+| carrier_error_mismatch | at most 0.5 % | 0.1302 | 0.0909 | 0.0901 | model | met, 5 samples each |
+| calibration_time | at most 60 us | 49.243 | 49.243 | 49.243 | model | met |
+| model_agreement | at most 0.5 % | 0.1013 | 0.0549 | 0.0350 | model and extracted | met, codes 21 and 42 |
+| logic_bench | 0 failures | 0 of 100 | 0 of 100 | 0 of 100 | model and RTL | met |
+| logic_bench_checks | at least 7 | 100 | 100 | 100 | model and RTL | met |
+| carrier_on_transistors | at most 0.5 % | 0.0438 (code 26) | 0.1125 (code 15) | 0.0122 (code 32) | extracted | met |
+| closed_loop | at least 2 | 2 | | | extracted and RTL | met |
+| loop_current | at least 4 mA | | 10.62 | | extracted | met |
+| rise_enable | at most 40 ns | 6.74 | 10.00 | 5.31 | extracted | met |
+| rise_data | at most 40 ns | 7.75 | 10.89 | 5.91 | extracted | met |
+| fall_data | at most 40 ns | 0.71 | 0.87 | 0.81 | extracted | met |
+| fall_enable | at most 40 ns | 0.79 | 0.92 | 0.83 | extracted | met |
+| on_off | at least 30 dB | 31.76 | 30.38 | 32.68 | extracted | met |
+| active_power | at most 35 mW | 10.14 | | | extracted | met |
+| idle_current | at most 5 uA | | | 1.37 | extracted | met |
+| reset_unknowns | 0 | 0 | | | RTL | met |
+| reset_outputs_checked (project) | at least 9 | 9 | | | RTL | met |
+| route_violations | 0 | 0 | | | routed pesca_cal | met |
+| setup and hold slack, slow Liberty, 5 % derate | at least 0 ns | | 2.138, 0.240 | | routed pesca_cal | met |
+| setup and hold slack, fast Liberty, 5 % derate | at least 0 ns | | | 4.424, 0.093 | routed pesca_cal | met |
+| bias_startup (project) | at most 10 mV | 1.26 | 2.48 | 0.25 | extracted | met |
+| tail_headroom (project) | at least 50 mV | 370 | 278 | 534 | extracted | met |
+| osc_tail (project) | 1.6 to 2.4 mA | 1.90 | 1.66 | 2.11 | extracted | met |
+| phase_noise (stretch) | at most -100 dBc/Hz | -115.0 | -114.6 | -114.6 | extracted | met, an estimate from .noise |
+| drift (stretch) | at most 0.3 % | 0.96 | 0.13 | 1.50 | extracted | missed, listed in signoff/pending |
+| core_area, bank_area (stretch) | no limit | 9708 um2, 12677 um2 | | | drawn layout | measured |
 
-The calibration rows (carrier_error, carrier_error_mismatch, calibration_time, model_agreement,
-logic_bench, logic_bench_checks) and the reset test wait for the real-number model and the reset
-test, and are listed in signoff/pending. The flow rows were not part of that run (see Calibration
-logic flow). The drawn blocks' own configurations ended with SIGNOFF PASS in the same run: DRC,
-LVS, the carry steps of the bank (largest 1.34 units of the step from code 0 to 1), the core's tail
-current from a kit mirror, and the planted open unit of the bank, which LVS catches.
+The flow runs once and times its own slow and fast Liberty corners, and the reset test is an RTL
+simulation that no corner bears on, so their figures stand in one column. The three planted faults
+of signoff/pesca.toml were caught in the same run: the diode branch switch of the reference with
+the wrong polarity (idle_current 401.5 uA at fast), the code register without its reset
+(reset_unknowns 6) and bank bit 4 switched without its second driver inverter (carrier_error
+1.29 % at tt). The drawn blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry
+steps of the bank (bank_dnl, at most 0.34 off one unit), the core's tail current from a kit mirror
+(1.65 to 2.13 mA), and the planted open unit of the bank, which LVS catches.
 
-The on/off ratio has 0.3 dB of margin at slow, which Design failures explains. The gate oxide of an
-off bank switch sees up to 2.38 V at fast and code 0 (Design review, R16).
+The on/off ratio has 0.4 dB of margin at slow, and it moves by about that much with the phase of
+the carrier at the data edges (Design failures). The gate oxide of an off bank switch sees up to
+2.38 V at fast and code 0 (Design review, R16). The crossings of process, supply, temperature and
+passives beyond these corners are given in Crossings.
 
 ## Commands
 
@@ -114,7 +131,7 @@ the layout is newer than the RTL, the SDC and the configuration. It counts the r
 and times the routed database in OpenROAD's OpenSTA (flow/timing.tcl) at the slow and the fast
 Liberty corner, each loaded alone, with parasitics extracted from the routed wires. `signoff sim
 signoff/pesca.toml flow --corner tt` prints its figures. The flow needs openroad, yosys and klayout.
-doc/flow.rst gives the constraints, the corners and the figures of the last run.
+Calibration logic flow in doc/ gives the constraints, the corners and the figures of the last run.
 
 ## Blocks
 
@@ -160,16 +177,16 @@ than 2 um (`plates` at the top of the script), so that every carry step stays ne
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| largest carry step, in steps from code 0 to 1 (bank_dnl, at most 0.5 off) | 1.69 | 1.61 | 1.79 |
-| step from code 0 to 1, differential | 3.23 fF | 4.06 fF | 2.51 fF |
-| span from code 0 to 63, differential | 218 fF | 273 fF | 172 fF |
+| largest carry step, in steps from code 0 to 1 (bank_dnl, at most 0.5 off one) | 1.31 | 1.29 | 1.34 |
+| smallest carry step, in steps from code 0 to 1 | 0.98 | 0.95 | 0.98 |
+| step from code 0 to 1, differential | 3.62 fF | 4.53 fF | 2.85 fF |
+| span from code 0 to 63, differential | 222 fF | 277 fF | 175 fF |
 
-The bank takes 13,227 um2 (the bank_area row). On the schematic the largest carry step is 1.36 at
-tt. The wiring of the middle nodes of bits 0 and 1 to vss does not scale with their units, which
-accounts for most of the difference.
+The figures come from benches/bank.sp in the CI run of commit ffdfbb8 (the bank's own
+configuration, an AC run of the extracted bank alone). The bank takes 12,677 um2 and the core
+9,708 um2 (the bank_area and core_area rows of the same run, each the bounding box of the drawn
+cell).
 
-At code 0 the extracted bank is 395 fF across the tank at tt, 71 fF more than its schematic
-without wire loads. With it, the tuning bench at tt gives a band of 2.5362 to 2.2256 GHz and steps
-of 0.204 to 0.282 %, where the schematic gave 2.6385 to 2.2806 GHz and 0.177 to 0.249 %. The top
-of the band is then 0.5 % above its limit at tt, so the fixed centring capacitance is the knob
-left for the slow corner.
+The extracted core and bank carry their wiring in place of the schematic's estimated wire loads.
+With them the band of the transmitter is 2.5915 to 2.2710 GHz at tt in the same run, and it holds
+2.45 GHz with at least 3 % on either side at every corner (Results).
