@@ -96,11 +96,6 @@ proc calibration::keyed_deck {header netlist top fixture vdd} {
     variable data_fall_at
     variable keyed_stop
     variable imbalance_charge
-    set levels {}
-    for {set bit 0} {$bit < $::trim::bits} {incr bit} {
-        lappend levels [::trim::bit_level $keyed_code $bit $vdd]
-    }
-    lassign $levels c0 c1 c2 c3 c4 c5
     set enable_ns [format %g [expr {$enable_at * 1e9}]]
     set enable_top_ns [format %g [expr {$enable_at * 1e9 + 0.1}]]
     set fall_ns [format %g [expr {$data_fall_at * 1e9}]]
@@ -110,28 +105,10 @@ proc calibration::keyed_deck {header netlist top fixture vdd} {
     set kick_end_ns [format %g [expr {$enable_at * 1e9 + 0.17}]]
     set kick_ua [format %g [expr {$imbalance_charge / 0.01e-9 * 1e6}]]
     set stop_ns [format %g [expr {$keyed_stop * 1e9}]]
-    return [subst -nocommands {keyed carrier at code $keyed_code
-.include "$header"
-.include "$netlist"
-.include "$top"
-.include "$fixture"
-
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdd}
-vbias vbias 0 {vdd}
-
-ven en_drive 0 pwl(0 0 ${enable_ns}n 0 ${enable_top_ns}n {vdd})
-vdata data_drive 0 pwl(0 {vdd} ${fall_ns}n {vdd} ${fall_end_ns}n 0)
-vbusy busy_drive 0 0
-vc0 c0 0 $c0
-vc1 c1 0 $c1
-vc2 c2 0 $c2
-vc3 c3 0 $c3
-vc4 c4 0 $c4
-vc5 c5 0 $c5
-
-xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
-
+    set head [::trim::deck_head "keyed carrier at code $keyed_code" $keyed_code $header $netlist \
+        $top $fixture $vdd "pwl(0 0 ${enable_ns}n 0 ${enable_top_ns}n {vdd})" \
+        "pwl(0 {vdd} ${fall_ns}n {vdd} ${fall_end_ns}n 0)"]
+    return $head[subst -nocommands {
 * about 10 mv of imbalance across the tank at the enable edge
 ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ua}u ${kick_end_ns}n 0)
 
@@ -154,25 +131,9 @@ wrdata calibration_keyed.txt vd iloop en data div
 
 proc calibration::keyed_run {setup} {
     dict with setup {}
-    set name calibration_keyed
-    set log_path [file join $directory $name.log]
-    set wave_path [file join $directory $name.txt]
-    file delete $log_path $wave_path
-    set channel [open [file join $directory $name.sp] w]
-    puts -nonewline $channel [keyed_deck $header $netlist $top $fixture $vdd]
-    close $channel
-    cd $directory
-    set status [catch {exec ngspice -b $name.sp > $log_path 2>@1} message]
-    set channel [open $log_path]
-    set log [read $channel]
-    close $channel
-    foreach pattern {{^\s*error\M} {simulation\(s\) aborted} {timestep too small}} {
-        if {[regexp -nocase -line -- "^.*(?:$pattern).*\$" $log line]} {
-            fail "ngspice in the keyed run: [string trim $line] (see $log_path)"
-        }
-    }
-    if {$status} {
-        fail "ngspice failed in the keyed run (see $log_path): $message"
+    if {[catch {::trim::ngspice calibration_keyed \
+            [keyed_deck $header $netlist $top $fixture $vdd] "in the keyed run"} wave_path]} {
+        fail $wave_path
     }
     measure::read_wave $wave_path {time vd iloop en data div}
 }

@@ -69,24 +69,16 @@ proc trim::bit_level {code bit vdd} {
     expr {($code >> $bit) & 1 ? $vdd : 0}
 }
 
-proc trim::deck {code stop header netlist top fixture vdd name} {
+# The transmitter in its fixture with the bank at the given code and en and
+# data driven by the given sources, up to its first own element.
+proc trim::deck_head {title code header netlist top fixture vdd en data} {
     variable bits
-    variable kick
-    variable kick_current
-    variable window_from
-    variable envelope_span
     set levels {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend levels [bit_level $code $bit $vdd]
     }
     lassign $levels c0 c1 c2 c3 c4 c5
-    set kick_ns [format %g [expr {$kick * 1e9}]]
-    set kick_top_ns [format %g [expr {$kick * 1e9 + 0.01}]]
-    set kick_end_ns [format %g [expr {$kick * 1e9 + 0.02}]]
-    set kick_ma [format %g [expr {$kick_current * 1e3}]]
-    set stop_ns [format %g [expr {$stop * 1e9}]]
-    set save_from_ns [format %g [expr {($window_from - $envelope_span) * 1e9}]]
-    return [subst -nocommands {carrier and loop current at code $code
+    return [subst -nocommands {$title
 .include "$header"
 .include "$netlist"
 .include "$top"
@@ -96,8 +88,8 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 vbias vbias 0 {vdd}
 
-ven en_drive 0 {vdd}
-vdata data_drive 0 {vdd}
+ven en_drive 0 $en
+vdata data_drive 0 $data
 vbusy busy_drive 0 0
 vc0 c0 0 $c0
 vc1 c1 0 $c1
@@ -107,7 +99,23 @@ vc4 c4 0 $c4
 vc5 c5 0 $c5
 
 xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+}]
+}
 
+proc trim::deck {code stop header netlist top fixture vdd name} {
+    variable kick
+    variable kick_current
+    variable window_from
+    variable envelope_span
+    set kick_ns [format %g [expr {$kick * 1e9}]]
+    set kick_top_ns [format %g [expr {$kick * 1e9 + 0.01}]]
+    set kick_end_ns [format %g [expr {$kick * 1e9 + 0.02}]]
+    set kick_ma [format %g [expr {$kick_current * 1e3}]]
+    set stop_ns [format %g [expr {$stop * 1e9}]]
+    set save_from_ns [format %g [expr {($window_from - $envelope_span) * 1e9}]]
+    set head [deck_head "carrier and loop current at code $code" $code $header $netlist $top \
+        $fixture $vdd {{vdd}} {{vdd}}]
+    return $head[subst -nocommands {
 * Enabled from the operating point, the carrier starts from a kick of
 * 0.6 pC (about 0.7 V across the tank) near its settled amplitude.
 ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)
@@ -126,17 +134,15 @@ wrdata $name.txt vd iloop
 }]
 }
 
-# one ngspice run of one code to the given time, as its waveform
-proc trim::run_code {code stop {prefix trim}} {
+# Writes the deck to NAME.sp in the run folder and runs ngspice on it. Any
+# error line, aborted or failed run is an error that names WHAT.
+proc trim::ngspice {name deck what} {
     variable setup
-    dict with setup {}
-
-    set name ${prefix}_c$code
-    set wave_path [file join $directory $name.txt]
+    set directory [dict get $setup directory]
     set log_path [file join $directory $name.log]
-    file delete $wave_path $log_path
+    file delete [file join $directory $name.txt] $log_path
     set channel [open [file join $directory $name.sp] w]
-    puts -nonewline $channel [deck $code $stop $header $netlist $top $fixture $vdd $name]
+    puts -nonewline $channel $deck
     close $channel
 
     cd $directory
@@ -149,13 +155,22 @@ proc trim::run_code {code stop {prefix trim}} {
     }
     foreach pattern {{^\s*error\M} {simulation\(s\) aborted} {timestep too small}} {
         if {[regexp -nocase -line -- "^.*(?:$pattern).*\$" $log line]} {
-            error "ngspice at code $code: [string trim $line] (see $log_path)"
+            error "ngspice $what: [string trim $line] (see $log_path)"
         }
     }
     if {$status} {
-        error "ngspice failed at code $code (see $log_path): $message"
+        error "ngspice failed $what (see $log_path): $message"
     }
+    return [file join $directory $name.txt]
+}
 
+# one ngspice run of one code to the given time, as its waveform
+proc trim::run_code {code stop {prefix trim}} {
+    variable setup
+    dict with setup {}
+    set name ${prefix}_c$code
+    set wave_path [ngspice $name [deck $code $stop $header $netlist $top $fixture $vdd $name] \
+        "at code $code"]
     measure::read_wave $wave_path {time vd iloop}
 }
 
