@@ -278,18 +278,24 @@ module pesca_cal_tb;
         check({case_name, "_tx_data_follows"}, finished && follows);
     endtask
 
-    // A window with no div edge must read as a count of 0 and clear its bit.
-    task automatic dead_window;
+    // div held low through the window of one step, from the step's start or from the
+    // middle of its open window; that decision must read 0 and clear its bit
+    task automatic silent_div(string name, int at_step, bit mid_window);
         sleep();
-        case_name = "dead_window";
+        case_name = name;
         win = 2'd0;
         target = 12'(NOMINAL_TARGET);
-        dead_step = 2;
+        dead_step = at_step;
         wake();
         fork
             begin
                 wait (step == dead_step);
-                @(negedge clk);
+                if (mid_window) begin
+                    wait (cal.gate === 1'b1);
+                    #(128 * CLOCK_NS);
+                end else begin
+                    @(negedge clk);
+                end
                 force model.div = 1'b0;
                 wait (step == dead_step + 1);
                 release model.div;
@@ -301,28 +307,14 @@ module pesca_cal_tb;
         dead_step = -1;
     endtask
 
+    // A window with no div edge must read as a count of 0 and clear its bit.
+    task automatic dead_window;
+        silent_div("dead_window", 2, 1'b0);
+    endtask
+
     // div stops with the gate open, so the closed gate never comes back
     task automatic stopped_window;
-        sleep();
-        case_name = "stopped_window";
-        win = 2'd0;
-        target = 12'(NOMINAL_TARGET);
-        dead_step = 3;
-        wake();
-        fork
-            begin
-                wait (step == dead_step);
-                wait (cal.gate === 1'b1);
-                #(128 * CLOCK_NS);
-                force model.div = 1'b0;
-                wait (step == dead_step + 1);
-                release model.div;
-            end
-        join_none
-        wait_done();
-        release model.div;
-        check_time();
-        dead_step = -1;
+        silent_div("stopped_window", 3, 1'b1);
     endtask
 
     // run
