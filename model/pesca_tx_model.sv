@@ -91,35 +91,36 @@ module pesca_tx_model (
         return character >= "0" && character <= "9";
     endfunction
 
+    // position after an optional sign at the given position
+    function automatic int after_sign(string text, int position);
+        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+            return position + 1;
+        return position;
+    endfunction
+
+    // position after the run of digits that starts at the given position
+    function automatic int after_digits(string text, int position);
+        while (position < text.len() && is_digit(text[position]))
+            position++;
+        return position;
+    endfunction
+
     // a decimal number in SI units, such as 5.2e-09, with no unit suffix
     function automatic bit is_number(string text);
-        int position = 0;
-        int digits = 0;
-        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-            position++;
-        while (position < text.len() && is_digit(text[position])) begin
-            position++;
-            digits++;
-        end
+        int position = after_sign(text, 0);
+        int digits = after_digits(text, position) - position;
+        position += digits;
         if (position < text.len() && text[position] == ".") begin
-            position++;
-            while (position < text.len() && is_digit(text[position])) begin
-                position++;
-                digits++;
-            end
+            int fraction = after_digits(text, position + 1);
+            digits += fraction - position - 1;
+            position = fraction;
         end
         if (digits == 0)
             return 0;
         if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-            position++;
-            digits = 0;
-            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-                position++;
-            while (position < text.len() && is_digit(text[position])) begin
-                position++;
-                digits++;
-            end
-            if (digits == 0)
+            int exponent = after_sign(text, position + 1);
+            position = after_digits(text, exponent);
+            if (position == exponent)
                 return 0;
         end
         return position == text.len();
