@@ -289,22 +289,11 @@ proc calibration::main {} {
     variable check_codes
     variable keyed_code
 
-    set directory [file normalize [measure::environment SIGNOFF_DIR]]
-    set vdd [measure::supply]
-    set header [file normalize [measure::environment SIGNOFF_HEADER]]
-    set netlist [file normalize [measure::environment SIGNOFF_NETLIST]]
-    foreach path [list $directory $header $netlist] {
-        if {![file exists $path]} {
-            fail "$path: no such file"
-        }
+    if {[catch {::trim::prepare calibration} setup]} {
+        fail $setup
     }
+    dict with setup {}
     set sampled [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
-    set fixture [file join $root benches pesca_fixture.spice]
-    set source [file join $root spice pesca_tx.spice]
-    set top [file join $directory calibration_tx.spice]
-    ::trim::top_level $source $netlist $top
-    set ::trim::setup [dict create directory $directory vdd $vdd header $header netlist $netlist \
-        top $top fixture $fixture]
     lassign [tank [file join $root spice pesca_passives.spice]] inductance resistance
 
     # carrier and loop current at codes 0 and 2^k

@@ -282,28 +282,31 @@ proc trim::error_pct {frequency} {
     expr {abs($frequency - $target) / $target * 100.0}
 }
 
-proc trim::main {} {
+# The run's folder, supply, header and netlist from signoff, and the
+# transmitter's top level written as PREFIX_tx.spice, as the setup of every
+# ngspice run.
+proc trim::prepare {prefix} {
     variable root
     variable setup
-    variable loop_stop
-
     set directory [file normalize [measure::environment SIGNOFF_DIR]]
     set vdd [measure::supply]
     set header [file normalize [measure::environment SIGNOFF_HEADER]]
     set netlist [file normalize [measure::environment SIGNOFF_NETLIST]]
-    foreach path [list $directory $header $netlist] {
+    set fixture [file join $root benches pesca_fixture.spice]
+    foreach path [list $directory $header $netlist $fixture] {
         if {![file exists $path]} {
             error "$path: no such file"
         }
     }
-    set fixture [file join $root benches pesca_fixture.spice]
-    if {![file isfile $fixture]} {
-        error "$fixture: no such file"
-    }
-    set top [file join $directory trim_tx.spice]
+    set top [file join $directory ${prefix}_tx.spice]
     top_level [file join $root spice pesca_tx.spice] $netlist $top
     set setup [dict create directory $directory vdd $vdd header $header netlist $netlist \
         top $top fixture $fixture]
+}
+
+proc trim::main {} {
+    variable loop_stop
+    prepare trim
 
     lassign [search trim::simulate] code results
     foreach measured [lsort -integer [dict keys $results]] {
