@@ -147,6 +147,14 @@ The spec check of signoff/pesca.toml took 1303 s and its faults 338 s. The keyin
 longest single runs and started after the first tuning and calibration runs, so they set the end
 of the spec check.
 
+The CI run of the same day on commit 9f2335a, whose benches differ from those of ffdfbb8 only in
+shared procedures that write the same decks, took 29 min 44 s of wall time and 156 CPU minutes
+(9376 s of user and 79 s of system time), ended with SIGNOFF PASS for all three configurations,
+and wrote a spec/table.md identical to that of ffdfbb8. Its spec check took 1383 s and its faults
+332 s, and the file spans of its run folders add to 49 CPU minutes for tuning, 44 for calibration
+and 31 for keying. The two runs lie 1 min 24 s apart, so the whole run sits just under the aim of
+30 minutes, with the keying runs, which start late, setting its end.
+
 Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
 minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and
 the keying runs 85.

@@ -35,7 +35,8 @@ characteristics, the calibration procedure and the curves.
 
 The table comes from spec/table.md and the run folders of the CI run of 2026-12-24 on commit
 ffdfbb8 (`bash .ci/run` in a clean clone with an empty HOME, 28 min 20 s of wall time and 146 CPU
-minutes on 8 cores), which ended with SIGNOFF PASS for signoff/pesca.toml and both drawn blocks.
+minutes on 8 cores), which ended with SIGNOFF PASS for signoff/pesca.toml and both drawn blocks. The CI run on commit
+9f2335a (29 min 44 s, 156 CPU minutes) wrote the same table to every digit.
 The oscillator core and the capacitor bank are simulated as extracted layouts with the parallel
 fingers of each transistor joined (CI time), and the keying circuit, the driver, the prescaler and
 the kit cells of the benches from their netlists. signoff marks each transistor row "met on the
