@@ -131,10 +131,8 @@ wrdata calibration_keyed.txt vd iloop en data div
 
 proc calibration::keyed_run {setup} {
     dict with setup {}
-    if {[catch {::trim::ngspice calibration_keyed \
-            [keyed_deck $header $netlist $top $fixture $vdd] "in the keyed run"} wave_path]} {
-        fail $wave_path
-    }
+    set wave_path [::trim::ngspice calibration_keyed \
+        [keyed_deck $header $netlist $top $fixture $vdd] "in the keyed run"]
     measure::read_wave $wave_path {time vd iloop en data div}
 }
 
@@ -289,9 +287,7 @@ proc calibration::main {} {
     variable check_codes
     variable keyed_code
 
-    if {[catch {::trim::prepare calibration} setup]} {
-        fail $setup
-    }
+    set setup [::trim::prepare calibration]
     dict with setup {}
     set sampled [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
     lassign [tank [file join $root spice pesca_passives.spice]] inductance resistance
