@@ -223,6 +223,6 @@ Only the four benches of ``make crossings`` ran at the crossings. The calibratio
 drift and bias benches and the mismatch samples were not run there.
 
 A first tuning and trim run at ff_hot_high_passives was made in a worktree that still held the
-planted bank fault (bit 4 without its second driver inverter) from a hand check of the fault. It
+planted bank fault (bit 4 gated from the first driver inverter) from a hand check of the fault. It
 read a step of 3.99 % and a reversal of 3.87 % at the carry from code 15 to 16, and was discarded
 and rerun on a clean checkout, which gave the figures above.

@@ -85,8 +85,8 @@ The flow runs once and times its own slow and fast Liberty corners, and the rese
 simulation that no corner bears on, so their figures stand in one column. The three planted faults
 of signoff/pesca.toml were caught in the same run: the diode branch switch of the reference with
 the wrong polarity (idle_current 401.5 uA at fast), the code register without its reset
-(reset_unknowns 6) and bank bit 4 switched without its second driver inverter (carrier_error
-1.29 % at tt). The drawn blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry
+(reset_unknowns 6) and bank bit 4's switches gated from the first driver inverter, which leaves
+them off (carrier_error 1.29 % at tt). The drawn blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry
 steps of the bank (bank_dnl, at most 0.34 off one unit), the core's tail current from a kit mirror
 (1.65 to 2.13 mA), and the planted open unit of the bank, which LVS catches.
 
