@@ -155,6 +155,13 @@ and wrote a spec/table.md identical to that of ffdfbb8. Its spec check took 1383
 and 31 for keying. The two runs lie 1 min 24 s apart, so the whole run sits just under the aim of
 30 minutes, with the keying runs, which start late, setting its end.
 
+The last clean-clone run, on commit cc53f0c (the same benches, with the calibration bench's own
+errors no longer caught and raised again), took 31 min 39 s of wall time and 162 CPU minutes
+(9615 s of user and 80 s of system time), ended with SIGNOFF PASS for all three configurations and
+wrote the same spec/table.md. Its spec check took 1435 s and its faults 376 s. Three runs of the
+same benches took 28 min 20 s, 29 min 44 s and 31 min 39 s, so the CI sits at the aim of 30
+minutes, not safely under it, and signoff/pending lists it.
+
 Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
 minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and
 the keying runs 85.
