@@ -9,7 +9,7 @@ vbias vbias 0 {vdd}
 
 ven en_drive 0 {vdd}
 vdata data_drive 0 {vdd}
-vbusy busy_drive 0 0
+vdone done_drive 0 {vdd}
 vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -17,7 +17,7 @@ vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig vbias 0 pesca_fixture
 
 * every bias node starts at one rail
 .ic v(xdut.xtx.xosc.bias)={rail*vdd} v(xdut.xtx.xdriver.nbias)={rail*vdd} v(xdut.xtx.bias_drv)={rail*vdd}

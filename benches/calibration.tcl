@@ -5,6 +5,7 @@ namespace eval calibration {
     variable check_codes {21 42}
     variable keyed_code 32
     variable enable_at 2e-9
+    variable done_at 20e-9
     variable data_fall_at 42e-9
     variable keyed_stop 54e-9
     variable imbalance_charge 8e-15
@@ -94,10 +95,13 @@ proc calibration::keyed_deck {header netlist top fixture vdd} {
     variable keyed_code
     variable enable_at
     variable data_fall_at
+    variable done_at
     variable keyed_stop
     variable imbalance_charge
     set enable_ns [format %g [expr {$enable_at * 1e9}]]
     set enable_top_ns [format %g [expr {$enable_at * 1e9 + 0.1}]]
+    set done_ns [format %g [expr {$done_at * 1e9}]]
+    set done_end_ns [format %g [expr {$done_at * 1e9 + 0.1}]]
     set fall_ns [format %g [expr {$data_fall_at * 1e9}]]
     set fall_end_ns [format %g [expr {$data_fall_at * 1e9 + 0.1}]]
     set kick_ns [format %g [expr {$enable_at * 1e9 + 0.15}]]
@@ -107,7 +111,7 @@ proc calibration::keyed_deck {header netlist top fixture vdd} {
     set stop_ns [format %g [expr {$keyed_stop * 1e9}]]
     set head [::trim::deck_head "keyed carrier at code $keyed_code" $keyed_code $header $netlist \
         $top $fixture $vdd "pwl(0 0 ${enable_ns}n 0 ${enable_top_ns}n {vdd})" \
-        "pwl(0 {vdd} ${fall_ns}n {vdd} ${fall_end_ns}n 0)"]
+        "pwl(0 {vdd} ${fall_ns}n {vdd} ${fall_end_ns}n 0)" "pwl(0 0 ${done_ns}n 0 ${done_end_ns}n {vdd})"]
     return $head[subst -nocommands {
 * about 10 mv of imbalance across the tank at the enable edge
 ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ua}u ${kick_end_ns}n 0)

@@ -18,9 +18,11 @@ vclock clock_drive 0 sin({vdd/2} {vdd/2} 32meg 0 0 -90)
 xclock clock_drive 0 0 vdig vdig clk sky130_fd_sc_hd__clkbuf_1
 xclock_load clk 0 0 0 vdig vdig clock_load_q sky130_fd_sc_hd__dfxtp_1
 ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
-vbusy busy_drive 0 0
 
-xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+* The fixture's kit gates stand for the logic's output gates, fed with the logic's
+* own data pin (low) and its done.
+vdata data_drive 0 0
+xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig vbias 0 pesca_fixture
 
 * start-up imbalance of 8 fC, about 10 mV across the tank, placed after the hold switches open
 ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 7n 0 7.01n 800u 7.02n 0)
@@ -49,14 +51,14 @@ ainputs [clk vdig en 0 div vdig vdig target11 target10 target9 target8 target7 t
 * d_cosim delays every output by 300 ps, about a flip-flop's clock-to-output delay
 acal [clk_d rst_n_d en_d data_d div_d win1_d win0_d target11_d target10_d target9_d target8_d
 + target7_d target6_d target5_d target4_d target3_d target2_d target1_d target0_d]
-+ [tx_data_d code5_d code4_d code3_d code2_d code1_d code0_d busy_d done_d gate_d decide_d
++ [tx_data_d tx_drive_d code5_d code4_d code3_d code2_d code1_d code0_d busy_d done_d gate_d decide_d
 + step2_d step1_d step0_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d
 + count4_d count3_d count2_d count1_d count0_d] pesca_cal_cosim
 .model pesca_cal_cosim d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/pesca_cal_cosim.vvp"]
 
-* code into the fixture's bank buffers, tx_data into its key gate
-aoutputs [tx_data_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [data_drive c5 c4 c3 c2 c1 c0] logic_out
+* code into the fixture's bank buffers, done into its key gates
+aoutputs [done_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [done_drive c5 c4 c3 c2 c1 c0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .control

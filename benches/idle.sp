@@ -9,7 +9,8 @@ vbias vbias 0 {vdd}
 * enable low and data high, with the code that the calibration logic leaves while disabled
 ven en_drive 0 0
 vdata data_drive 0 {vdd}
-vbusy busy_drive 0 0
+* done is low while disabled, because en low resets the logic
+vdone done_drive 0 0
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
@@ -17,7 +18,7 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 0
 
-xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig vbias 0 pesca_fixture
 
 .control
 save i(vdd)

@@ -69,9 +69,9 @@ proc trim::bit_level {code bit vdd} {
     expr {($code >> $bit) & 1 ? $vdd : 0}
 }
 
-# The transmitter in its fixture with the bank at the given code and en and
-# data driven by the given sources, up to its first own element.
-proc trim::deck_head {title code header netlist top fixture vdd en data} {
+# The transmitter in its fixture with the bank at the given code and en, data
+# and done driven by the given sources, up to its first own element.
+proc trim::deck_head {title code header netlist top fixture vdd en data done} {
     variable bits
     set levels {}
     for {set bit 0} {$bit < $bits} {incr bit} {
@@ -90,7 +90,7 @@ vbias vbias 0 {vdd}
 
 ven en_drive 0 $en
 vdata data_drive 0 $data
-vbusy busy_drive 0 0
+vdone done_drive 0 $done
 vc0 c0 0 $c0
 vc1 c1 0 $c1
 vc2 c2 0 $c2
@@ -98,11 +98,11 @@ vc3 c3 0 $c3
 vc4 c4 0 $c4
 vc5 c5 0 $c5
 
-xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig vbias 0 pesca_fixture
 }]
 }
 
-proc trim::deck {code stop header netlist top fixture vdd name} {
+proc trim::deck {code stop header netlist top fixture vdd name driving} {
     variable kick
     variable kick_current
     variable window_from
@@ -113,8 +113,13 @@ proc trim::deck {code stop header netlist top fixture vdd name} {
     set kick_ma [format %g [expr {$kick_current * 1e3}]]
     set stop_ns [format %g [expr {$stop * 1e9}]]
     set save_from_ns [format %g [expr {($window_from - $envelope_span) * 1e9}]]
-    set head [deck_head "carrier and loop current at code $code" $code $header $netlist $top \
-        $fixture $vdd {{vdd}} {{vdd}}]
+    set state [expr {$driving ? "driving" : "quiet"}]
+    set head [deck_head "carrier and loop current at code $code, driver $state" $code $header $netlist \
+        $top $fixture $vdd {{vdd}} {{vdd}} [expr {$driving ? {{vdd}} : 0}]]
+    set oxide {}
+    if {!$driving} {
+        set oxide [oxide_lines]
+    }
     return $head[subst -nocommands {
 * Enabled from the operating point, the carrier starts from a kick of
 * 0.6 pC (about 0.7 V across the tank) near its settled amplitude.
@@ -125,13 +130,53 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.xtx.outp xdut.xtx.outn i(l.xdut.xtx.xloop.lloop)
-tran 4p ${stop_ns}n ${save_from_ns}n 4p
+}]$oxide[subst -nocommands {tran 4p ${stop_ns}n ${save_from_ns}n 4p
 let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
 let iloop = i(l.xdut.xtx.xloop.lloop)
 wrdata $name.txt vd iloop
-.endc
+}][expr {$oxide eq {} ? {} : "let oxide = 0\n[oxide_measure]"}][subst -nocommands {.endc
 .end
 }]
+}
+
+# Oxides of the quiet driver, whose gates swing with the tank about their
+# holds while the loop is clamped to vdd.
+namespace eval trim {
+variable quiet_oxides {
+    {xdriver.gaten1 loopp} {xdriver.gaten1 tail_drv} {xdriver.gaten2 loopn} {xdriver.gaten2 tail_drv}
+    {xdriver.gatep1 loopp} {xdriver.gatep2 loopn} {xdriver.gatep1 vdd} {xdriver.gatep2 vdd}
+    {outp key_drv} {outn key_drv} {loopp key_drv} {loopn key_drv} {vdd key_drv}
+}
+}
+
+proc trim::oxide_nodes {} {
+    variable quiet_oxides
+    set nodes {}
+    foreach pair $quiet_oxides {
+        foreach node $pair {
+            set name [expr {$node eq "vdd" ? "vdd" : "xdut.xtx.$node"}]
+            if {$name ni $nodes} {
+                lappend nodes $name
+            }
+        }
+    }
+    return $nodes
+}
+
+proc trim::oxide_lines {} {
+    return "save [join [oxide_nodes]]\n"
+}
+
+proc trim::oxide_measure {} {
+    variable quiet_oxides
+    set lines {}
+    foreach pair $quiet_oxides {
+        lassign [lmap node $pair {expr {$node eq "vdd" ? "vdd" : "xdut.xtx.$node"}}] gate other
+        append lines "let device = vecmax(abs(v($gate) - v($other)))\n"
+        append lines "let oxide = (oxide + device + abs(oxide - device)) / 2\n"
+    }
+    append lines "echo \"search_oxide_v = \$&oxide\"\n"
+    return $lines
 }
 
 # Writes the deck to NAME.sp in the run folder and runs ngspice on it. Any
@@ -165,23 +210,43 @@ proc trim::ngspice {name deck what} {
 }
 
 # one ngspice run of one code to the given time, as its waveform
-proc trim::run_code {code stop {prefix trim}} {
+proc trim::run_code {code stop {prefix trim} {driving 1}} {
     variable setup
     dict with setup {}
-    set name ${prefix}_c$code
-    set wave_path [ngspice $name [deck $code $stop $header $netlist $top $fixture $vdd $name] \
+    set name ${prefix}_c$code[expr {$driving ? "" : "_quiet"}]
+    set wave_path [ngspice $name [deck $code $stop $header $netlist $top $fixture $vdd $name $driving] \
         "at code $code"]
     measure::read_wave $wave_path {time vd iloop}
 }
 
-# carrier of one code for the search, {frequency}
+# Carrier of one code with the driver quiet, as the calibration searches,
+# {frequency loop_current oxide}.
 proc trim::simulate {code} {
     variable stop
-    set wave [run_code $code $stop]
-    if {[catch {carrier $wave} message]} {
-        error "code $code: $message"
+    variable setup
+    set wave [run_code $code $stop trim 0]
+    if {[catch {carrier $wave} frequency]} {
+        error "code $code: $frequency"
     }
-    return [list $message]
+    set log [file join [dict get $setup directory] trim_c${code}_quiet.log]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^search_oxide_v = (\S+)$} $text -> oxide] || ![string is double -strict $oxide]} {
+        error "code $code: no oxide figure in $log"
+    }
+    return [list $frequency [window_rms $wave] $oxide]
+}
+
+# loop current rms over whole carrier cycles of the carrier window
+proc trim::window_rms {wave} {
+    variable window_from
+    variable window_to
+    variable hysteresis
+    set time [dict get $wave time]
+    set edges [measure::within [measure::crossings $time [dict get $wave vd] 0.0 $hysteresis rise] \
+        $window_from $window_to]
+    measure::rms $time [dict get $wave iloop] [list [list [lindex $edges 0] [lindex $edges end]]]
 }
 
 # Carrier frequency of one run. The carrier must be settled over the
@@ -309,19 +374,34 @@ proc trim::main {} {
     prepare trim
 
     lassign [search trim::simulate] code results
+    set search_loop 0.0
+    set search_oxide 0.0
     foreach measured [lsort -integer [dict keys $results]] {
-        puts [format "f_c%d_ghz = %.6f" $measured [expr {[lindex [dict get $results $measured] 0] / 1e9}]]
+        lassign [dict get $results $measured] frequency loop oxide
+        puts [format "f_c%d_quiet_ghz = %.6f" $measured [expr {$frequency / 1e9}]]
+        set search_loop [expr {max($search_loop, $loop)}]
+        set search_oxide [expr {max($search_oxide, $oxide)}]
     }
-    set frequency [lindex [dict get $results $code] 0]
+    set quiet [lindex [dict get $results $code] 0]
+
+    # the found code again, driving
     set wave [run_code $code $loop_stop]
-    if {[catch {carrier $wave} message] || [catch {loop $wave} message]} {
-        error "code $code: $message"
+    if {[catch {carrier $wave} message]} {
+        error "code $code driving: $message"
+    }
+    set frequency $message
+    if {[catch {loop $wave} message]} {
+        error "code $code driving: $message"
     }
     set loop $message
     puts "code = $code"
     puts [format "carrier_ghz = %.6f" [expr {$frequency / 1e9}]]
     puts [format "carrier_error_pct = %.4f" [error_pct $frequency]]
+    puts [format "search_offset_pct = %.4f" [expr {abs($quiet - $frequency) / $frequency * 100.0}]]
     puts [format "loop_ma_rms = %.4f" [expr {$loop * 1e3}]]
+    puts [format "search_loop_ma_rms = %.6f" [expr {$search_loop * 1e3}]]
+    puts [format "search_quiet_db = %.2f" [expr {20.0 * log10($loop / $search_loop)}]]
+    puts [format "search_oxide_v = %.4f" $search_oxide]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -8,10 +8,10 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 vbias vbias 0 {vdd}
 
-* enabled from the operating point, so no enable transient is simulated
+* enabled and driving from the operating point, so no enable transient is simulated
 ven en_drive 0 {vdd}
 vdata data_drive 0 {vdd}
-vbusy busy_drive 0 0
+vdone done_drive 0 {vdd}
 vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -19,7 +19,7 @@ vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
-xdut en_drive data_drive busy_drive c0 c1 c2 c3 c4 c5 en data div vdd vdig vbias 0 pesca_fixture
+xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig vbias 0 pesca_fixture
 
 * A kick of 0.6 pC (about 0.7 V across the tank) starts the carrier near its settled
 * amplitude. Its frequency still settles for about 12 ns under a flat envelope, so the
@@ -53,32 +53,56 @@ foreach code 0 63
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     wrdata tuning_c{$code}.txt vd
   else
-    save xdut.xtx.outp xdut.xtx.outn div vdd xdut.xtx.tail_osc xdut.xtx.xosc.gate1 xdut.xtx.xosc.gate2
+    save xdut.xtx.outp xdut.xtx.outn div vdd xdut.xtx.tail_osc xdut.xtx.tail_drv xdut.xtx.key xdut.xtx.key_drv
+    save xdut.xtx.xosc.gate1 xdut.xtx.xosc.gate2 xdut.xtx.loopp xdut.xtx.loopn xdut.b2 xdut.b3 xdut.b4 xdut.b5
+    save xdut.xtx.xdriver.gaten1 xdut.xtx.xdriver.gaten2 xdut.xtx.xdriver.gatep1 xdut.xtx.xdriver.gatep2
     save xdut.xtx.xbank.sp0 xdut.xtx.xbank.sp1 xdut.xtx.xbank.sp2 xdut.xtx.xbank.sp3 xdut.xtx.xbank.sp4 xdut.xtx.xbank.sp5
     save xdut.xtx.xbank.sn0 xdut.xtx.xbank.sn1 xdut.xtx.xbank.sn2 xdut.xtx.xbank.sn3 xdut.xtx.xbank.sn4 xdut.xtx.xbank.sn5
     save xdut.xtx.xbank.g0 xdut.xtx.xbank.g1 xdut.xtx.xbank.g2 xdut.xtx.xbank.g3 xdut.xtx.xbank.g4 xdut.xtx.xbank.g5
+    save xdut.xtx.xdriver.sw2p xdut.xtx.xdriver.sw3p xdut.xtx.xdriver.sw4p xdut.xtx.xdriver.sw5p
+    save xdut.xtx.xdriver.sw2n xdut.xtx.xdriver.sw3n xdut.xtx.xdriver.sw4n xdut.xtx.xdriver.sw5n
     tran 4p 38n 4n 4p
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     let vdiv = v(div)
     wrdata tuning_c{$code}.txt vd vdiv
 
-    * largest voltage across a gate oxide, bank switches and pair devices
+    * largest voltage across a gate oxide of the bank, the core and the driver
     let bank_oxide = 0
     foreach bit 0 1 2 3 4 5
-      let plate_p = vecmax(abs(v(xdut.xtx.xbank.sp{$bit}) - v(xdut.xtx.xbank.g{$bit})))
-      let plate_n = vecmax(abs(v(xdut.xtx.xbank.sn{$bit}) - v(xdut.xtx.xbank.g{$bit})))
-      let bank_oxide = (bank_oxide + plate_p + abs(bank_oxide - plate_p)) / 2
-      let bank_oxide = (bank_oxide + plate_n + abs(bank_oxide - plate_n)) / 2
+      foreach side p n
+        let device = vecmax(abs(v(xdut.xtx.xbank.s{$side}{$bit}) - v(xdut.xtx.xbank.g{$bit})))
+        let bank_oxide = (bank_oxide + device + abs(bank_oxide - device)) / 2
+      end
     end
-    let pair_oxide = vecmax(abs(v(xdut.xtx.outp) - v(xdut.xtx.outn)))
-    foreach across v(xdut.xtx.xosc.gate1)-v(xdut.xtx.outp) v(xdut.xtx.xosc.gate1)-v(xdut.xtx.tail_osc) v(xdut.xtx.xosc.gate2)-v(xdut.xtx.outn) v(xdut.xtx.xosc.gate2)-v(xdut.xtx.tail_osc) v(vdd)-v(xdut.xtx.outn) v(vdd)-v(xdut.xtx.outp)
+    let core_oxide = vecmax(abs(v(xdut.xtx.outp) - v(xdut.xtx.outn)))
+    foreach across v(xdut.xtx.xosc.gate1)-v(xdut.xtx.outp) v(xdut.xtx.xosc.gate1)-v(xdut.xtx.tail_osc) v(xdut.xtx.xosc.gate2)-v(xdut.xtx.outn) v(xdut.xtx.xosc.gate2)-v(xdut.xtx.tail_osc) v(vdd)-v(xdut.xtx.outn) v(vdd)-v(xdut.xtx.outp) v(xdut.xtx.key)-v(xdut.xtx.xosc.gate1) v(xdut.xtx.key)-v(xdut.xtx.xosc.gate2)
       let device = vecmax(abs($across))
-      let pair_oxide = (pair_oxide + device + abs(pair_oxide - device)) / 2
+      let core_oxide = (core_oxide + device + abs(core_oxide - device)) / 2
+    end
+    let driver_oxide = 0
+    foreach across v(xdut.xtx.xdriver.gaten1)-v(xdut.xtx.loopp) v(xdut.xtx.xdriver.gaten1)-v(xdut.xtx.tail_drv) v(xdut.xtx.xdriver.gaten2)-v(xdut.xtx.loopn) v(xdut.xtx.xdriver.gaten2)-v(xdut.xtx.tail_drv) v(xdut.xtx.xdriver.gatep1)-v(xdut.xtx.loopp) v(xdut.xtx.xdriver.gatep1)-v(vdd) v(xdut.xtx.xdriver.gatep2)-v(xdut.xtx.loopn) v(xdut.xtx.xdriver.gatep2)-v(vdd) v(xdut.xtx.outp)-v(xdut.xtx.key_drv) v(xdut.xtx.outn)-v(xdut.xtx.key_drv) v(xdut.xtx.loopp)-v(xdut.xtx.key_drv) v(xdut.xtx.loopn)-v(xdut.xtx.key_drv) v(xdut.xtx.outp)-v(xdut.xtx.key) v(xdut.xtx.outn)-v(xdut.xtx.key)
+      let device = vecmax(abs($across))
+      let driver_oxide = (driver_oxide + device + abs(driver_oxide - device)) / 2
+    end
+    foreach bit 2 3 4 5
+      foreach side p n
+        let device = vecmax(abs(v(xdut.xtx.xdriver.sw{$side}{$bit}) - v(xdut.b{$bit})))
+        let driver_oxide = (driver_oxide + device + abs(driver_oxide - device)) / 2
+      end
     end
     echo "bank_oxide_c{$code}_v = $&bank_oxide"
-    echo "pair_oxide_c{$code}_v = $&pair_oxide"
+    echo "core_oxide_c{$code}_v = $&core_oxide"
+    echo "driver_oxide_c{$code}_v = $&driver_oxide"
+    let larger = (bank_oxide + core_oxide + abs(bank_oxide - core_oxide)) / 2
+    let larger = (larger + driver_oxide + abs(larger - driver_oxide)) / 2
+    set oxide_c{$code} = "$&larger"
   end
   destroy all
+end
+
+if sampled = 0
+  let oxide_v = ($oxide_c0 + $oxide_c63 + abs($oxide_c0 - $oxide_c63)) / 2
+  echo "oxide_v = $&oxide_v"
 end
 .endc
 .end
