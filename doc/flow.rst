@@ -13,6 +13,12 @@ run on the 32 MHz reference (clk). The edge counter runs on the prescaler output
 and its return cross through two-stage synchronisers, and each domain releases its reset through
 its own two-stage synchroniser.
 
+The logic keys the oscillator and the driver separately. The oscillator's key tx_data is data or
+not done, so the carrier runs through the search and the prescaler counts. The driver's key
+tx_drive is data and done, so the loop stays quiet until the search has ended. Both are
+combinational from the data pin and the done register, and are timed as outputs against clk like
+code, busy and done.
+
 Constraints
 -----------
 
@@ -65,7 +71,7 @@ Flow settings
      - Yosys's generic synth step skips its own abc pass, which gave 447 cells of 4427 um2 against 467 cells of 4337 um2 without it
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 55 %, 0.6
-     - a die of 91.7 um square, which routes clean in four passes
+     - a die of 95.4 um square, which routes clean in four passes
    * - HOLD_SLACK_MARGIN
      - 0.1 ns
      - hold repaired with some margin over the difference between the flow's parasitics and the extracted ones
@@ -94,10 +100,10 @@ tests/flow.test checks these cases on short texts in the tools' formats.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/pesca.toml flow --corner tt`` from an empty
-build/flow/, run on 2026-12-24 on commit 324ef0d. The flow took 2.2 min of wall time and 3.0 CPU
-minutes, most of it in global (24 s) and detailed (63 s) routing. A second run from an empty folder
-gave the same databases and figures.
+The figures below come from ``make flow`` from an empty build/flow/ and then
+``signoff sim signoff/pesca.toml flow --corner tt``, run on 2026-12-24 on the logic with tx_drive.
+The flow took 2.4 min of wall time and 3.4 CPU minutes, most of it in global (31 s) and detailed
+(61 s) routing.
 
 .. list-table::
    :header-rows: 1
@@ -109,23 +115,23 @@ gave the same databases and figures.
      - 0
      - at most 0
    * - setup_slack_slow_ns
-     - 2.0695
+     - 2.1722
      - at least 0
    * - hold_slack_slow_ns
-     - 0.4656
+     - 0.3024
      - at least 0
    * - setup_slack_fast_ns
-     - 4.3903
+     - 4.431
      - at least 0
    * - hold_slack_fast_ns
-     - 0.1085
+     - 0.0848
      - at least 0
 
-The worst setup path at slow ends on count[10], the carry chain of the edge counter, with 2.07 ns
-of slack in the 5.5 ns div period. The worst hold paths at fast are the second stages of the
-synchronisers of the clk domain (gate_return[1] and clk_reset_sync[1]), at 0.11 ns. The flow's own
-final report, which times both corners in one session, read 2.0695 ns of setup and 0.1069 ns of
-hold slack.
+The worst setup path at slow ends on count[10], the carry chain of the edge counter, with 2.17 ns
+of slack in the 5.5 ns div period. The worst hold check at both corners is the removal of the
+synchronised clk reset at the timer registers, 0.08 ns at fast, and the next are the second stages
+of the clk domain's synchronisers (clk_reset_sync[1] and gate_return_last), at 0.11 and 0.14 ns.
+Both keys leave more than 17 ns of setup slack at either corner.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +139,8 @@ hold slack.
    * - Layout
      - Value
    * - die
-     - 91.715 um by 91.715 um (8412 um2), core 7767 um2
+     - 95.43 um by 95.43 um (9107 um2), core 8341 um2
    * - cells after synthesis
-     - 447 (4427 um2), 76 of them flip-flops
+     - 496 (4801 um2), 78 of them flip-flops
    * - cells after routing
-     - 495 logic cells (39 of them added by timing repair, 20 in the clock trees) and 102 tap cells
+     - 535 logic cells (37 of them added by timing repair, 20 in the clock trees) and 105 tap cells

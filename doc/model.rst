@@ -22,7 +22,10 @@ Pins
      - transmitter enable
    * - data
      - input
-     - keyed data, tx_data of pesca_cal
+     - oscillator key, tx_data of pesca_cal
+   * - drive
+     - input
+     - driver key, tx_drive of pesca_cal
    * - code[5:0]
      - input
      - bank code
@@ -52,7 +55,7 @@ The carrier is that of the lossy tank,
 where b_k is bit k of the code. A code change moves the carrier at once, because the bank settles
 within nanoseconds and the logic waits two reference cycles before it counts.
 
-The key is en and data together. At each rising edge of the key (time t_r) the envelope is zero
+The oscillator's key is en and data together. At each rising edge of the key (time t_r) the envelope is zero
 for the delay d and then grows from the imbalance v_0 to the settled amplitude A,
 
 .. math::
@@ -60,11 +63,15 @@ for the delay d and then grows from the imbalance v_0 to the settled amplitude A
    a(t) = \frac{A}{1 + (A/v_0 - 1)\, e^{-(t - t_r - d)/\tau_g}}
 
 and at each falling edge (time t_f) it decays as a(t) = a(t_f) exp(-(t - t_f)/tau_d). The loop
-current is the settled current of the code scaled by the envelope,
+current flows only while the driver's key, en and drive together, is high. It is then the settled
+current of the code scaled by the envelope,
 
 .. math::
 
    I(t) = \left(I_0 + \sum_{k=0}^{5} b_k(\mathrm{code})\, \Delta I_k\right) \frac{a(t)}{A}
+
+and it is 0 while the driver's key is low. The loop rings up and down within a few nanoseconds of
+the driver's key, far shorter than a reference cycle, so the model switches it at once.
 
 div is a square wave at the carrier over 16. It starts low half a period after the envelope
 crosses the div level while en is high, and it is held low while en is low or the envelope is
@@ -167,7 +174,9 @@ kept exactly when that count exceeds the target. A final code is right when its 
 model's carrier lies within one count as near the target as the nearer of the two codes that
 bracket it. Every search must make six decisions and end with done after
 6 (W + 6) + 4 reference cycles for a window of W cycles, give or take one cycle (49.25 us for
-256 cycles).
+256 cycles). In every case tx_drive must stay low and the model's loop current 0 from the fall of
+en before the search until done, each change judged 1 fs after it, and a failure is reported as
+``failed: CASE_quiet``.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +198,11 @@ bracket it. Every search must make six decisions and end with done after
      - every decision, the final code, done time
    * - keyed
      - data high through the search, then toggled every 500 ns
-     - tx_data high through the search and equal to data after done
+     - tx_data high through the search, tx_data and tx_drive equal to data after done, and the
+       loop current that of the code while data is high and 0 while it is low
+   * - toggled
+     - data toggled every 650.7 ns through the search
+     - tx_data high through the search, the final code and done time
    * - dead_window
      - div held low through the third window
      - that decision reads 0, clears bit 3 and records 0 as the cleared count
@@ -209,8 +222,8 @@ Run on 2026-12-24 with the commands above on tests/cases/model_tt.params:
      - All cases
      - +cases=nominal
    * - bench_checks
-     - 100
-     - 10
+     - 124
+     - 11
    * - bench_failures
      - 0
      - 0
@@ -270,5 +283,5 @@ two reference cycles after the start, so the level moves no calibration figure.
 
 The model's own tests (tests/model.test, run by ``make check``) check the carrier, the div period
 and phase over 1000 periods, a code change between edges, the envelope, the div start and stop
-times and the loop current against their equations on tests/cases/model_round.params, and every
+times and the loop current, with the driver's key high and low, against their equations on tests/cases/model_round.params, and every
 refused parameter file.

@@ -3,6 +3,7 @@
 module pesca_tx_model (
     input  logic       en,
     input  logic       data,
+    input  logic       drive,
     input  logic [5:0] code,
     output logic       div,
     output real        carrier_hz,
@@ -314,9 +315,11 @@ module pesca_tx_model (
 
     task automatic advance(real time_s);
         logic key;
+        logic driven;
         handled = changes;
 
         key = en === 1'b1 && data === 1'b1;
+        driven = en === 1'b1 && drive === 1'b1;
         if (key !== key_high)
             key_edge(time_s, key);
         if (code !== code_seen)
@@ -346,7 +349,10 @@ module pesca_tx_model (
 
         carrier_hz = edge_carrier;
         envelope_v = envelope_now(time_s);
-        loop_a = loop_at(code) * envelope_v / amplitude_v;
+
+        // The loop rings up and down within a few ns of the driver's key, far shorter
+        // than any window, so it follows the key at once.
+        loop_a = driven ? loop_at(code) * envelope_v / amplitude_v : 0.0;
     endtask
 
     function automatic real next_wake(real time_s);
@@ -366,7 +372,7 @@ module pesca_tx_model (
         return wake;
     endfunction
 
-    always @(en or data or code)
+    always @(en or data or drive or code)
         changes++;
 
     initial begin

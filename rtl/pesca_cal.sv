@@ -9,6 +9,7 @@ module pesca_cal (
     input  logic [1:0]  win,
     input  logic [11:0] target,
     output logic        tx_data,
+    output logic        tx_drive,
     output logic [5:0]  code,
     output logic        busy,
     output logic        done
@@ -52,8 +53,10 @@ module pesca_cal (
     logic        gate_last;
     logic [11:0] count;
 
-    // key path
+    // The oscillator runs through the search so that the prescaler counts, and the
+    // driver stays quiet until done, so the loop never radiates a trial code.
     assign tx_data = data | ~done;
+    assign tx_drive = data & done;
 
     // reset release per clock domain
     assign reset_n = rst_n & en;

@@ -12,22 +12,24 @@ module pesca_cal_reset_tb;
     logic [1:0]  win = 2'd0;
     logic [11:0] target = 12'd1225;
     logic        tx_data;
+    logic        tx_drive;
     logic [5:0]  code;
     logic        busy;
     logic        done;
 
     pesca_cal cal (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .en      (en),
-        .data    (data),
-        .div     (div),
-        .win     (win),
-        .target  (target),
-        .tx_data (tx_data),
-        .code    (code),
-        .busy    (busy),
-        .done    (done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .en       (en),
+        .data     (data),
+        .div      (div),
+        .win      (win),
+        .target   (target),
+        .tx_data  (tx_data),
+        .tx_drive (tx_drive),
+        .code     (code),
+        .busy     (busy),
+        .done     (done)
     );
 
     always #(CLOCK_NS / 2.0) clk = !clk;
@@ -52,6 +54,7 @@ module pesca_cal_reset_tb;
         repeat (4) @(posedge clk);
         #(CLOCK_NS / 4.0);
         inspect("tx_data", tx_data);
+        inspect("tx_drive", tx_drive);
         for (int index = 0; index < 6; index++)
             inspect($sformatf("code[%0d]", index), code[index]);
         inspect("busy", busy);

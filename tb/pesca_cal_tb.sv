@@ -17,6 +17,7 @@ module pesca_cal_tb;
     logic [11:0] target = 12'(NOMINAL_TARGET);
     logic        div;
     logic        tx_data;
+    logic        tx_drive;
     logic [5:0]  code;
     logic        busy;
     logic        done;
@@ -25,22 +26,24 @@ module pesca_cal_tb;
     real         loop_a;
 
     pesca_cal cal (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .en      (en),
-        .data    (data),
-        .div     (div),
-        .win     (win),
-        .target  (target),
-        .tx_data (tx_data),
-        .code    (code),
-        .busy    (busy),
-        .done    (done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .en       (en),
+        .data     (data),
+        .div      (div),
+        .win      (win),
+        .target   (target),
+        .tx_data  (tx_data),
+        .tx_drive (tx_drive),
+        .code     (code),
+        .busy     (busy),
+        .done     (done)
     );
 
     pesca_tx_model model (
         .en         (en),
         .data       (tx_data),
+        .drive      (tx_drive),
         .code       (code),
         .div        (div),
         .carrier_hz (carrier_hz),
@@ -135,6 +138,17 @@ module pesca_cal_tb;
             step++;
         end
 
+    // The driver is quiet and the loop carries no current until done. Each change is
+    // judged 1 fs later, so the order of events within one time step is not taken
+    // for a pulse.
+    bit quiet;
+
+    always @(done or tx_drive or loop_a) begin
+        #1e-6;
+        if (done !== 1'b1 && (tx_drive !== 1'b0 || loop_a != 0.0))
+            quiet = 1'b0;
+    end
+
     // search runs
 
     real rise_ns;
@@ -142,6 +156,7 @@ module pesca_cal_tb;
     bit  finished;
 
     task automatic sleep;
+        quiet = 1'b1;
         en = 1'b0;
         data = 1'b0;
         #2000;
@@ -169,6 +184,7 @@ module pesca_cal_tb;
         done_ns = $realtime;
         check({case_name, "_done"}, finished);
         check({case_name, "_decisions"}, step == BITS);
+        check({case_name, "_quiet"}, quiet);
     endtask
 
     // six steps of 2 settling, the window and 4 handshake cycles, and 4 start cycles
@@ -247,7 +263,8 @@ module pesca_cal_tb;
         end
     endtask
 
-    // tx_data is high through the search and follows data after it
+    // tx_data is high through the search, and tx_data, tx_drive and the loop follow
+    // data after it
     bit searching = 1'b0;
     bit tx_data_high;
 
@@ -257,6 +274,8 @@ module pesca_cal_tb;
 
     task automatic keyed;
         bit follows = 1'b1;
+        bit drive_follows = 1'b1;
+        bit loop_follows = 1'b1;
         sleep();
         case_name = "keyed";
         win = 2'd0;
@@ -271,11 +290,38 @@ module pesca_cal_tb;
         check_code();
         repeat (4) begin
             #500;
+            loop_follows &= data ? magnitude(loop_a - model.loop_at(code)) <= 1e-9 : loop_a == 0.0;
             data = !data;
             #1;
             follows &= tx_data === data;
+            drive_follows &= tx_drive === data;
         end
         check({case_name, "_tx_data_follows"}, finished && follows);
+        check({case_name, "_tx_drive_follows"}, finished && drive_follows);
+        check({case_name, "_loop_follows"}, finished && loop_follows);
+    endtask
+
+    // data toggling through the search moves neither key
+    task automatic toggled;
+        sleep();
+        case_name = "toggled";
+        win = 2'd0;
+        target = 12'(NOMINAL_TARGET);
+        tx_data_high = 1'b1;
+        searching = 1'b1;
+        wake();
+        fork
+            wait_done();
+            forever begin
+                #650.7;
+                data = !data;
+            end
+        join_any
+        disable fork;
+        searching = 1'b0;
+        check({case_name, "_tx_data_search"}, tx_data_high);
+        check_time();
+        check_code();
     endtask
 
     // div held low through the window of one step, from the step's start or from the
@@ -346,6 +392,7 @@ module pesca_cal_tb;
             wake_again();
             windows();
             keyed();
+            toggled();
             dead_window();
             stopped_window();
         end

@@ -4,6 +4,7 @@ module pesca_tx_model_tb;
 
     logic       en = 1'b0;
     logic       data = 1'b0;
+    logic       drive = 1'b0;
     logic [5:0] code = 6'd0;
     logic       div;
     real        carrier_hz;
@@ -13,6 +14,7 @@ module pesca_tx_model_tb;
     pesca_tx_model model (
         .en         (en),
         .data       (data),
+        .drive      (drive),
         .code       (code),
         .div        (div),
         .carrier_hz (carrier_hz),
@@ -50,6 +52,7 @@ module pesca_tx_model_tb;
         #99;
         en = 1'b1;
         data = 1'b1;
+        drive = 1'b1;
         rise = $realtime;
         #1;
         show("envelope_early_v", envelope_v);
@@ -79,6 +82,15 @@ module pesca_tx_model_tb;
         show("period_c5_ns", (rises[count + 100] - rises[count]) / 100.0);
         show("f_c5_hz", carrier_hz);
         show("loop_c5_a", loop_a);
+
+        // driver quiet with the oscillator keyed
+        drive = 1'b0;
+        #1;
+        show("loop_quiet_a", loop_a);
+        show("envelope_quiet_v", envelope_v);
+        drive = 1'b1;
+        #1;
+        show("loop_driven_a", loop_a);
 
         // decay after data falls, with div high
         @(posedge div);

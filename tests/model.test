@@ -129,6 +129,11 @@ test model-8 {loop current follows the code's bits, a negative one too, and the 
         [close_to [dict get $values loop_middle_a] 5e-3 0.1e-3]
 } -result {1 1 1}
 
+test model-9 {the loop carries no current while the driver is quiet, and the oscillator keeps running} -body {
+    list [dict get $values loop_quiet_a] [close_to [dict get $values envelope_quiet_v] 1.4 1e-9] \
+        [close_to [dict get $values loop_driven_a] 9.7e-3 1e-12]
+} -result {0.000000000e+00 1 1}
+
 # parameter file
 
 test params-1 {comments, blank lines and CRLF line ends are read} -body {

@@ -36,10 +36,10 @@ proc testbench {body} {
     string cat "`timescale 1ns / 1ps\nmodule pesca_cal_reset_tb;\n" $body "\nendmodule\n"
 }
 
-test reset-1 {the logic has no unknown output after reset, and all nine are checked} -body {
+test reset-1 {the logic has no unknown output after reset, and all ten are checked} -body {
     bench [tree clean]
 } -result {0 {unknown_outputs = 0
-outputs_checked = 9}}
+outputs_checked = 10}}
 
 test reset-2 {a simulation that ends before it prints fails} -body {
     bench [tree silent tb/pesca_cal_reset_tb.sv [testbench {initial $finish(0);}]]
