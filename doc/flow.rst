@@ -101,7 +101,7 @@ Results
 -------
 
 The figures below come from ``make flow`` from an empty build/flow/ and then
-``signoff sim signoff/pesca.toml flow --corner tt``, run on 2026-12-24 on the logic with tx_drive.
+``signoff sim signoff/pesca.toml flow --corner tt``, run on 2026-12-24 on commit 5b757bc.
 The flow took 2.4 min of wall time and 3.4 CPU minutes, most of it in global (31 s) and detailed
 (61 s) routing.
 

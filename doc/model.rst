@@ -213,7 +213,7 @@ en before the search until done, each change judged 1 fs after it, and a failure
 Results
 -------
 
-Run on 2026-12-24 with the commands above on tests/cases/model_tt.params:
+Run on 2026-12-24 on commit 5b757bc with the commands above on tests/cases/model_tt.params:
 
 .. list-table::
    :header-rows: 1
