@@ -164,3 +164,14 @@ row's margin at slow is therefore about 0.4 dB either way with the phase at whic
 edges happen to fall, and a keying figure moves by that much when anything shifts the carrier by a
 few picoseconds. Closing the loop clamp before the tail is released, so that the loop is damped
 from the first picosecond of an off bit, is the fix left for the next change of the driver.
+
+Toggled data outlived its case
+------------------------------
+
+The logic testbench's case that toggles data through the search first forked its toggling branch
+and relied on wait_done to end it. Icarus's disable fork inside a task ends only the task's own
+branches, so data kept toggling through the next cases. It showed when the driver's key was
+mutated to data alone to see the quiet checks fail: dead_window and stopped_window failed too,
+although their data is low. The branch that holds div low in those two cases had the same flaw,
+harmless only because it ends by itself. Every case that forks now ends its own branches after
+wait_done returns.

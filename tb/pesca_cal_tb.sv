@@ -170,7 +170,8 @@ module pesca_cal_tb;
         rise_ns = $realtime;
     endtask
 
-    // this also ends the caller's other forked branches
+    // Icarus's disable fork here leaves the caller's branches running, so a caller
+    // with branches of its own ends them after this returns.
     task automatic wait_done;
         finished = 1'b0;
         fork
@@ -311,12 +312,12 @@ module pesca_cal_tb;
         searching = 1'b1;
         wake();
         fork
-            wait_done();
             forever begin
                 #650.7;
                 data = !data;
             end
-        join_any
+        join_none
+        wait_done();
         disable fork;
         searching = 1'b0;
         check({case_name, "_tx_data_search"}, tx_data_high);
@@ -348,6 +349,7 @@ module pesca_cal_tb;
             end
         join_none
         wait_done();
+        disable fork;
         release model.div;
         check_time();
         dead_step = -1;
