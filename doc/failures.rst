@@ -175,3 +175,10 @@ mutated to data alone to see the quiet checks fail: dead_window and stopped_wind
 although their data is low. The branch that holds div low in those two cases had the same flaw,
 harmless only because it ends by itself. Every case that forks now ends its own branches after
 wait_done returns.
+
+Loop bench measured the first stage twice
+-----------------------------------------
+
+The first prescaler loop bench listed its stages as ``foreach stage in in mid last dummy
+dummy_mid``. The foreach of ngspice takes no keyword, so the first word was read as a stage and the
+input stage's loop was measured twice. The list now starts with the input stage's own name.
