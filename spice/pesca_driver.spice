@@ -33,9 +33,12 @@ xmq inp key inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8
 
 * A quiet driver loads the tank less than a driving one, mostly by its pmos
 * gates, so gate capacitance that is inverted only while the driver is quiet
-* makes up the difference and tracks it over the corners.
-xvqp key_drv inp key_drv vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xvqn key_drv inn key_drv vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* makes up the difference and tracks it over the corners. The varactors have
+* an inverter of their own, so the tank's swing stays off the clamps' gates.
+xvqp quiet_n inp quiet_n vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xvqn quiet_n inn quiet_n vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xiqn quiet_n damp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xiqp quiet_n damp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * loop resonating capacitors
 xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
@@ -85,13 +88,13 @@ xi2p off2 b2 vmid vmid sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 p
 * clamp is on vdd, because during the search the tank keeps swinging the
 * coupled gates by about 0.4 V around their holds, and with the drains at vdd
 * no oxide sees more than that swing.
-xmd1 loopp key_drv vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmd2 loopn key_drv vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmd1 loopp key_drv vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+xmd2 loopn key_drv vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 * While the clamps are saturated emptying the loop capacitors they do not
 * damp the loop, so a gate across the terminals takes the loop's energy meanwhile.
 xmdn loopp damp loopn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmdp loopp key_drv loopn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmdp loopp key_drv loopn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * wire load estimate
 cwp loopp vss 15f
