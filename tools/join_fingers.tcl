@@ -4,11 +4,31 @@
 # (its model bin), the mean of the fingers' junction sizes, m for the count, and mult for
 # the count as well, which scales the kit's mismatch draw to the group's whole area.
 #
-#   tclsh tools/join_fingers.tcl build/extracted/CELL.spice build/joined/CELL.spice
+# The kit's MOS models have no gate resistance, so a device given with -gate gets its
+# gate resistance as a resistor in series with its joined gate. The device is found by
+# its type and nets, and one that is not in the netlist is an error.
+#
+#   tclsh tools/join_fingers.tcl ?-gate "NAME nfet|pfet DRAIN GATE SOURCE OHM"? ... EXTRACTED JOINED
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh tools/join_fingers.tcl EXTRACTED JOINED"
+proc usage {} {
+    puts stderr "usage: tclsh tools/join_fingers.tcl ?-gate \"NAME nfet|pfet DRAIN GATE SOURCE OHM\"? ... EXTRACTED JOINED"
     exit 2
+}
+
+set gates {}
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option value]
+    if {$option ne "-gate" || [llength $value] != 6} {
+        usage
+    }
+    lassign $value name type drain gate source ohm
+    if {$type ni {nfet pfet} || ![string is double -strict $ohm] || $ohm <= 0} {
+        usage
+    }
+    lappend gates $value
+}
+if {[llength $argv] != 2} {
+    usage
 }
 lassign $argv source target
 
@@ -30,7 +50,7 @@ foreach line $lines {
         fail "continuation lines are not read: $line"
     }
     if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$} \
-              $line -> drain gate source body model rest]} {
+              $line -> drain gate far body model rest]} {
         lappend kept $line
         continue
     }
@@ -49,7 +69,7 @@ foreach line $lines {
     }
 
     # drain and source are interchangeable, and a finger may be drawn either way round
-    set ends [lsort [list $drain $source]]
+    set ends [lsort [list $drain $far]]
     if {[lindex $ends 0] ne $drain} {
         set size [dict merge $size [dict create ad [dict get $size as] as [dict get $size ad] \
                                         pd [dict get $size ps] ps [dict get $size pd]]]
@@ -72,6 +92,37 @@ if {$fingers == 0} {
     fail "no transistor in $source"
 }
 
+# the group of each device given a gate resistance
+set nets {}
+foreach line $lines {
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {[string first = $word] >= 0} break
+        dict set nets $word 1
+    }
+}
+set series {}
+foreach entry $gates {
+    lassign $entry name type drain gate far ohm
+    set found {}
+    dict for {key group} $groups {
+        lassign $key first second group_gate body model
+        if {$group_gate eq $gate && [string match "*_${type}_*" $model]
+                && [list $first $second] eq [lsort [list $drain $far]]} {
+            lappend found $key
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "[llength $found] devices for $name ($type, drain $drain, gate $gate, source $far) in $source"
+    }
+    if {[dict exists $series [lindex $found 0]]} {
+        fail "$name names the device of [lindex [dict get $series [lindex $found 0]] 0] again"
+    }
+    if {[dict exists $nets ${name}_gate]} {
+        fail "$source already has a net ${name}_gate"
+    }
+    dict set series [lindex $found 0] [list $name $ohm]
+}
+
 # write the groups where their first finger stood
 file mkdir [file dirname $target]
 set out [open $target w]
@@ -87,6 +138,11 @@ foreach line $kept {
         foreach name {ad pd as ps} {
             lappend sizes "$name=[format %.6g [expr {[dict get $group $name] / $count}]]"
         }
+        if {[dict exists $series $key]} {
+            lassign [dict get $series $key] name ohm
+            puts $out "R$name $gate ${name}_gate $ohm"
+            set gate ${name}_gate
+        }
         puts $out "Xj$index $first $gate $second $body $model w=$w l=$l [join $sizes] mult=$count m=$count"
         incr index
     } else {
@@ -94,4 +150,4 @@ foreach line $kept {
     }
 }
 close $out
-puts "join_fingers: $fingers fingers in $index devices, [file tail $target]"
+puts "join_fingers: $fingers fingers in $index devices, [dict size $series] gate resistors, [file tail $target]"
