@@ -39,8 +39,12 @@ joined: build/joined/pesca_osc_core.spice build/joined/pesca_cap_bank.spice
 build/extracted/%.spice: build/gds/%.gds signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
+# series gate resistance of the core's pairs, as computed in doc/gate_resistance.rst
+GATES_pesca_osc_core := -gate "xmp1 pfet outp outn vdd 8.3" -gate "xmp2 pfet outn outp vdd 8.6" \
+    -gate "xmn1 nfet outp gate1 tail 8.8" -gate "xmn2 nfet outn gate2 tail 9.1"
+
 build/joined/%.spice: build/extracted/%.spice tools/join_fingers.tcl
-	tclsh tools/join_fingers.tcl $< $@
+	tclsh tools/join_fingers.tcl $(GATES_$*) $< $@
 
 # pictures for the documents, not built in CI
 # Magic's own plot draws only contacts without a display, so KLayout draws them.
