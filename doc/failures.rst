@@ -164,3 +164,20 @@ row's margin at slow is therefore about 0.4 dB either way with the phase at whic
 edges happen to fall, and a keying figure moves by that much when anything shifts the carrier by a
 few picoseconds. Closing the loop clamp before the tail is released, so that the loop is damped
 from the first picosecond of an off bit, is the fix left for the next change of the driver.
+
+Gate straps that lowered the band more than the gate resistance they removed
+----------------------------------------------------------------------------
+
+The pairs' gate resistance was first cut by contacting every island at both ends with the new
+gate tracks drawn as the old ones were: metal2 doubled in metal3, 0.4 um apart. The extracted
+core then carried 75.4 fF between outp and outn (53.7 fF before) and 28.9 fF between gate1 and
+gate2 (14.5 fF before), and the gate tracks under the nmos row added 8 fF from each coupled gate
+to vss. A copy of the core's testbench with 0.49 pF per side in place of its 1.2 pF and a
+frequency measurement, run with ``signoff sim`` at slow on the joined netlist (a deck kept out of
+the repository), read 2.6087 GHz for the landed core, 2.5932 GHz for the landed core with its
+computed 18.7 and 19.1 ohm in series with the gates, and 2.5462 GHz for the doubled straps before
+any gate resistance was added. The straps cost four times the carrier that the resistance did.
+Every gate track is now single metal2 with 1.4 um between the two tracks of a side, the pmos drain
+bands are 1.6 um apart and the vdd rail 1.6 um above the top tracks. The same deck reads
+2.6025 GHz for the new core without gate resistance and 2.5958 GHz with its 8.3 to 9.1 ohm, a
+little above the landed core with its own resistance.

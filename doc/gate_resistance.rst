@@ -155,3 +155,88 @@ Before the straps were added each island had one head, at the top, and bridges o
 height (136 ohm), so each finger was fed from one end. Its island was 489 ohm (PMOS) or 345 ohm
 (NMOS), and with the doubled top track the gate resistance was 18.7 ohm for each PMOS and 19.1 ohm
 for each NMOS of the pairs.
+
+Wiring of the two tank halves
+-----------------------------
+
+Because the A and B bands and tracks change places at the centre of each row, outp and outn see
+the same wiring. The wiring capacitance of the tank nodes and coupled gates in Magic's extraction
+(``signoff extract signoff/pesca_osc_core.toml``), before the straps and crossings (commit 4e251ba)
+and after them (commit 730fb25), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Between
+     - Before
+     - After
+   * - outp and vdd, outn and vdd
+     - 92.9 and 81.4 fF
+     - 77.9 and 77.1 fF
+   * - outp and tail, outn and tail
+     - 25.9 and 19.5 fF
+     - 22.8 and 22.8 fF
+   * - outp and vss, outn and vss
+     - 9.9 and 9.3 fF
+     - 15.6 and 15.7 fF
+   * - outp and outn
+     - 53.7 fF
+     - 53.5 fF
+   * - gate1 and outn, gate2 and outp
+     - 31.8 and 28.6 fF
+     - 29.7 and 29.9 fF
+   * - gate1 and outp, gate2 and outn
+     - 2.2 and 4.9 fF
+     - 3.3 and 3.4 fF
+   * - gate1 and gate2
+     - 14.5 fF
+     - 19.7 fF
+   * - gate1 and vss, gate2 and vss
+     - 17.7 and 18.7 fF
+     - 26.8 and 26.9 fF
+
+The 0.7 fF left between outp and outn to vdd comes from the crossings, where one net crosses in
+metal2 and the other in metal3 under the vdd strap of metal4.
+
+Effect on the band
+------------------
+
+``signoff sim signoff/pesca.toml tuning`` on commit 730fb25, against the landed design (commit
+4e251ba), moved the band as below. The band is not re-centred here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - f_top_ghz (tuning_top, at least 2.5235 GHz)
+     - 2.5647
+     - 2.5488
+     - 2.5794
+     - 2.5698
+   * - f_bottom_ghz (tuning_bottom, at most 2.3765 GHz)
+     - 2.1643
+     - 2.1508
+     - 2.3363
+     - 2.3242
+   * - step_max_pct
+     - 0.348
+     - 0.353
+     - 0.206
+     - 0.205
+   * - step_min_pct
+     - 0.294
+     - 0.296
+     - 0.067
+     - 0.082
+   * - pair_oxide at codes 0 and 63 (V)
+     - 1.275, 1.131
+     - 1.243, 1.115
+     - 1.106, 1.027
+     - 1.076, 1.008
+
+The top of the band at slow keeps 25.3 MHz (1.0 %) above tuning_top, and 19.8 MHz in the worst
+of five mismatch samples (2.5433 GHz). The bottom at fast keeps 52.3 MHz below tuning_bottom.
