@@ -10,13 +10,20 @@ vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
+* vmid at 0.6 vdd from a divider of 25 kohm poly resistors, two above and three below
+xrv0 vdd rv1 0 sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrv1 rv1 vmid 0 sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrv2 vmid rv2 0 sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrv3 rv2 rv3 0 sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrv4 rv3 0 0 sky130_fd_pr__res_high_po w=0.35 l=27.3
+
 * tank driven differentially at its common mode through 50 ohm per side
 vp srcp 0 dc {0.55*vdd} ac 0.5
 vn srcn 0 dc {0.55*vdd} ac 0.5 180
 rsp srcp outp 50
 rsn srcn outn 50
 
-xdut outp outn b0 b1 b2 b3 b4 b5 vdd 0 pesca_cap_bank
+xdut outp outn b0 b1 b2 b3 b4 b5 vmid vdd 0 pesca_cap_bank
 
 .control
 set num_threads=1
@@ -49,5 +56,17 @@ echo "span_ff = $&span_ff"
 echo "step_low_units = $&low_units"
 echo "step_high_units = $&high_units"
 echo "dnl_max = $&dnl_max"
+let step_c2 = steps[0]
+let step_c3 = steps[1]
+let step_c4 = steps[2]
+let step_c8 = steps[3]
+let step_c16 = steps[4]
+let step_c32 = steps[5]
+echo "step_c2_units = $&step_c2"
+echo "step_c3_units = $&step_c3"
+echo "step_c4_units = $&step_c4"
+echo "step_c8_units = $&step_c8"
+echo "step_c16_units = $&step_c16"
+echo "step_c32_units = $&step_c32"
 .endc
 .end

@@ -28,6 +28,7 @@ set plan {
 }
 
 # switch rows from the array down, innermost bit first: fingers, finger width and driver widths (n a, p a, n b, p b)
+# the middle-node bias inverter c of every bit is a 1 um NMOS and an 8 um PMOS
 set switches {
     0 {1 3 1 2 1 2}
     2 {4 3 1 2 1 2}
@@ -172,7 +173,7 @@ foreach column {0 17} {
 set row_y(0) -0.35
 set row_top -7.8
 dict for {bit switch} $switches {
-    lappend wires bn$bit g$bit
+    lappend wires m$bit g$bit
     if {$bit == 0} {
         continue
     }
@@ -310,7 +311,7 @@ foreach spine [list $spine_left $spine_right] side {1 -1} {
     via mcon $spine [expr {$top + 0.6}]
 }
 
-# switch rows: bus, bn line, the two bias resistors lying along the row, fingers and gate line
+# switch rows: bus, m line, the two bias resistors lying along the row, fingers and gate line
 foreach {bit switch} $switches {
     lassign $switch fingers width
     set top $row_y($bit)
@@ -349,7 +350,7 @@ foreach {bit switch} $switches {
     rect m2 $sp_x [expr {$sp_line - 0.15}] [expr {$first - 0.5 + 2 * ($fingers / 2)}] [expr {$sp_line + 0.15}]
     rect m2 [expr {$first + 0.5}] [expr {$sn_line - 0.15}] $sn_x [expr {$sn_line + 0.15}]
 
-    # each riser runs from the bus past the near head of its resistor to its line; the far heads take bn
+    # each riser runs from the bus past the near head of its resistor to its line; the far heads take m
     foreach net [list sp$bit sn$bit] x [list $sp_x $sn_x] side {-1 1} line [list $sp_line $sn_line] {
         rect m2 [expr {$x - 0.15}] [expr {$line - 0.15}] [expr {$x + 0.15}] [bus_y $net]
         if {$bit != 0} {
@@ -363,43 +364,59 @@ foreach {bit switch} $switches {
         via via1 $far $bias_y
         rect m2 [expr {$far - 0.15}] $bias_y [expr {$far + 0.15}] $resistor_y
     }
-    set bias_end [expr {[wire_x bn$bit] - 1.0}]
+    set bias_end [expr {[wire_x m$bit] - 1.0}]
     rect m1 [expr {$sp_x - 30.3}] [expr {$bias_y - 0.15}] $bias_end [expr {$bias_y + 0.15}]
     stack $bias_end $bias_y 1 3
-    rect m3 [expr {[wire_x bn$bit] - 0.2}] [expr {[wire_y bn$bit] - 0.2}] [expr {[wire_x bn$bit] + 0.2}] $bias_y
+    rect m3 [expr {[wire_x m$bit] - 0.2}] [expr {[wire_y m$bit] - 0.2}] [expr {[wire_x m$bit] + 0.2}] $bias_y
     set gate_end [expr {[wire_x g$bit] - 1.0}]
     rect m1 [expr {$first - 0.145}] [expr {$pad - 0.115}] $gate_end [expr {$pad + 0.115}]
     stack $gate_end $pad 1 3
     rect m3 [expr {[wire_x g$bit] - 0.2}] [expr {[wire_y g$bit] - 0.2}] [expr {[wire_x g$bit] + 0.2}] $pad
 }
 
-# driver row: inverter a (b to bn) and inverter b (bn to g) for each bit
-set x_a [expr {$axis + 10.4}]
-set drivers_left [expr {$x_a - 2.0}]
+# driver row: for each bit inverter c (b to m, its PMOS source on vmid, its body on the well's vdd),
+# inverter a (b to bn) and inverter b (bn to g); b runs from c's gate to a's on metal1
+set n_c 1
+set p_c 8
+set x_c [expr {$axis + 10.4}]
+set drivers_left [expr {$x_c - 2.0}]
+set vmid_y [expr {$pmos_bottom + $p_c + 1.0}]
 foreach {bit switch} $switches {
     lassign $switch fingers width n_a p_a n_b p_b
+    set x_a [expr {$x_c + 1.5}]
     set x_b [expr {$x_a + 1.5}]
-    foreach x [list $x_a $x_b] n [list $n_a $n_b] p [list $p_a $p_b] {
+    foreach x [list $x_c $x_a $x_b] n [list $n_c $n_a $n_b] p [list $p_c $p_a $p_b] {
         place $pmos_cell($p) $x [expr {$pmos_bottom + $p / 2.0 - 0.18}]
         place $nmos_cell($n) $x [expr {$nmos_top - $n / 2.0 + 0.155}]
         rect m1 [expr {$x - 0.145}] [expr {$nmos_top + 0.16}] [expr {$x + 0.145}] [expr {$pmos_bottom - 0.205}]
-        rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $rail_vdd
+        if {$x == $x_c} {
+            rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $vmid_y
+            stack [expr {$x - 0.22}] $vmid_y 1 3 -0.8
+        } else {
+            rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $rail_vdd
+        }
         rect m1 [expr {$x - 0.335}] $rail_vss [expr {$x - 0.105}] [expr {$nmos_top - $n}]
         via via1 [expr {$x + 0.3}] [expr {$pmos_bottom + 0.4}]
         via via1 [expr {$x + 0.3}] [expr {$nmos_top - 0.4}]
     }
     set middle [expr {($nmos_top + $pmos_bottom) / 2}]
+    rect m1 $x_c [expr {$middle - 0.15}] $x_a [expr {$middle + 0.15}]
     rect m2 [expr {$x_a + 0.15}] [expr {$middle - 0.15}] [expr {$x_b - 0.15}] [expr {$middle + 0.15}]
     via via1 [expr {$x_b - 0.15}] $middle
-    foreach x [list $x_a $x_b] net [list bn$bit g$bit] {
+    rect m2 [expr {$x_a + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x_a + 0.45}] [expr {$pmos_bottom + 0.4}]
+    foreach x [list $x_c $x_b] net [list m$bit g$bit] {
         rect m2 [expr {$x + 0.15}] [expr {$nmos_top - 0.4}] [expr {$x + 0.45}] [wire_y $net]
         via via2 [expr {$x + 0.3}] [wire_y $net]
         rect m3 [expr {$x + 0.3}] [expr {[wire_y $net] - 0.2}] [expr {[wire_x $net] + 0.2}] [expr {[wire_y $net] + 0.2}]
     }
     label_port b$bit m1 $x_a $middle
-    set x_a [expr {$x_a + 4.5}]
+    set x_c [expr {$x_c + 6.0}]
 }
-set drivers_right [expr {$x_a - 4.5 + 3.5}]
+set drivers_right [expr {$x_c - 6.0 + 5.0}]
+
+# vmid along the driver row on metal3, above the PMOS of the c inverters
+rect m3 $drivers_left [expr {$vmid_y - 0.2}] [expr {$x_c - 6.0}] [expr {$vmid_y + 0.2}]
+label_port vmid m3 [expr {$drivers_left + 0.5}] $vmid_y
 
 # buses
 foreach net [array names bus_low] {

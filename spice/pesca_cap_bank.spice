@@ -1,4 +1,6 @@
-.subckt pesca_cap_bank outp outn b0 b1 b2 b3 b4 b5 vdd vss
+.subckt pesca_cap_bank outp outn b0 b1 b2 b3 b4 b5 vmid vdd vss
+* the middle nodes of each bit sit on mK through 25 kohm, 0 V while the bit is on and vmid while it
+* is off, so an off switch's gate sees vmid rather than vdd under the carrier's swing
 
 * fixed centring capacitance
 xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 0.08 pf across the tank, sized with both drawn blocks extracted
@@ -9,12 +11,14 @@ xmcn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xcp0_0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2  $ wider plates on bits 0 to 2, which lose part of their step to their own wires and to each other
 xcn0_0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2
 xms0 sp0 g0 sn0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ unshared diffusions in every bit, so each unit carries the same junction
-xrp0 sp0 bn0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ 25 kohm on every bit; a longer body's substrate capacitance shrinks the small bits
-xrn0 sn0 bn0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrp0 sp0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ 25 kohm on every bit; a longer body's substrate capacitance shrinks the small bits
+xrn0 sn0 m0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xia0n bn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xia0p bn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib0n g0 bn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib0p g0 bn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xic0n m0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic0p m0 b0 vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ source on vmid, body on vdd; wide because the body bias leaves it little overdrive at ss and 0 c
 
 * bit 1, 2 units
 xcp1_0 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
@@ -22,12 +26,14 @@ xcp1_1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xcn1_0 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xcn1_1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xms1 sp1 g1 sn1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one finger, the kit's two-finger bin fails its parameter check at ff
-xrp1 sp1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
-xrn1 sn1 bn1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrp1 sp1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrn1 sn1 m1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xia1n bn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xia1p bn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib1n g1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib1p g1 bn1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xic1n m1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic1p m1 b1 vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 2, 4 units
 xcp2_0 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
@@ -39,12 +45,14 @@ xcn2_1 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xcn2_2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xcn2_3 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2
 xms2 sp2 g2 sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-xrp2 sp2 bn2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
-xrn2 sn2 bn2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrp2 sp2 m2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrn2 sn2 m2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xia2n bn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xia2p bn2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib2n g2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib2p g2 bn2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xic2n m2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic2p m2 b2 vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 3, 8 units
 xcp3_0 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -64,12 +72,14 @@ xcn3_5 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn3_6 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn3_7 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms3 sp3 g3 sn3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-xrp3 sp3 bn3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
-xrn3 sn3 bn3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrp3 sp3 m3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrn3 sn3 m3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xia3n bn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xia3p bn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib3n g3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib3p g3 bn3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xic3n m3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic3p m3 b3 vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 4, 16 units
 xcp4_0 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -105,12 +115,14 @@ xcn4_13 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn4_14 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn4_15 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xms4 sp4 g4 sn4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
-xrp4 sp4 bn4 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
-xrn4 sn4 bn4 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrp4 sp4 m4 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrn4 sn4 m4 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xia4n bn4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xia4p bn4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib4n g4 bn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib4p g4 bn4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xic4n m4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic4p m4 b4 vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 5, 32 units
 xcp5_0 outp sp5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
@@ -178,11 +190,13 @@ xcn5_29 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
 xcn5_30 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
 xcn5_31 outn sn5 sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2
 xms5 sp5 g5 sn5 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56
-xrp5 sp5 bn5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
-xrn5 sn5 bn5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrp5 sp5 m5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrn5 sn5 m5 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 xia5n bn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xia5p bn5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib5n g5 bn5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xib5p g5 bn5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xic5n m5 b5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic5p m5 b5 vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends pesca_cap_bank
