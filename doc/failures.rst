@@ -164,3 +164,48 @@ row's margin at slow is therefore about 0.4 dB either way with the phase at whic
 edges happen to fall, and a keying figure moves by that much when anything shifts the carrier by a
 few picoseconds. Closing the loop clamp before the tail is released, so that the loop is damped
 from the first picosecond of an off bit, is the fix left for the next change of the driver.
+
+Off bank switches stressed through their middle nodes
+-----------------------------------------------------
+
+Each bit's middle nodes were biased through 25 kohm from the first inverter of the bit's gate
+driver, so an off bit held them at vdd under a gate at 0 V. The carrier reaches them through the
+unit MIMs, which put 2.38 V across the switch's gate oxide at fast and code 0, and 2.50 V at ff,
+1.98 V, 0 C with high passives. The resistors now go to a third inverter of the bit's code, whose
+PMOS source is vmid, a node shared by all bits that the keying circuit holds at a fixed fraction of
+vdd while enabled and at 0 V while disabled. The PMOS body stays on vdd, and the switch gate is
+still driven from vdd by the other two inverters. A short deck of the transmitter with vmid from a
+source at 0.6 vdd gave an off middle-node swing of 0.35 V at fast and 0.42 V at the cold ff crossing
+with high passives (code 0). The off oxide peaks at 1.54 V and 1.63 V there, and the troughs stay
+above 0.63 V at every 1.62 V corner. An on switch is unchanged at 2.00 V (2.01 V at the cold ff
+crossing), which is vdd plus the carrier's ripple on its gate and middle nodes.
+
+The first cut of the new inverter had a 2 um PMOS. It passes vmid with its body 0.65 V above its
+source, which left it near threshold at slow with about 2 uA, and after a 1 V fall of the tank the
+middle nodes of bit 5 took 550 ns to come within 10 mV of vmid. The first calibration window opens
+about 190 ns after enable. The PMOS is now 8 um wide, and a short deck of the extracted bank alone
+at slow and code 0, with vmid from a stiff source, gives these times to within 10 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vmid
+     - After a 1 V fall of the tank
+     - At enable, vmid rising from 0 V with the fall
+   * - 0.60 vdd
+     - 225 ns
+     - 297 ns
+   * - 0.65 vdd
+     - 98 ns
+     - 130 ns
+   * - 0.70 vdd
+     - 78 ns
+     - 97 ns
+   * - 0.75 vdd
+     - 73 ns
+     - 90 ns
+
+vmid must therefore be about 0.7 vdd rather than 0.6 vdd. The off oxide is then 1.83 V at the cold
+ff crossing and 1.74 V at fast, and the 1.98 V ceiling leaves room up to about 0.77 vdd. The bank
+draws about 3.8 pC from vmid at enable, so vmid must also be stiff. Through 3 kohm at 0.7 vdd the
+enable case takes 163 ns, and through 10 kohm 309 ns.
