@@ -24,15 +24,12 @@ ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 3.6n 0 3.61n 800u 3.62n 0)
 
 .control
 set num_threads=1
-save xdut.xtx.vmid xdut.xtx.outp xdut.xtx.outn xdut.xtx.xdriver.off4 xdut.b4 xdut.xtx.loopp
+save xdut.xtx.vmid
 save xdut.xtx.xbank.sp0 xdut.xtx.xbank.sp1 xdut.xtx.xbank.sp2 xdut.xtx.xbank.sp3 xdut.xtx.xbank.sp4
 save xdut.xtx.xbank.sn0 xdut.xtx.xbank.sn1 xdut.xtx.xbank.sn2 xdut.xtx.xbank.sn3 xdut.xtx.xbank.sn4
 save xdut.xtx.xdriver.sw2p xdut.xtx.xdriver.sw3p xdut.xtx.xdriver.sw4p
 save xdut.xtx.xdriver.sw2n xdut.xtx.xdriver.sw3n xdut.xtx.xdriver.sw4n
 tran 10p 200n 0 10p
-set wr_singlescale
-set wr_vecnames
-wrdata build_wake.txt v(xdut.xtx.vmid) v(xdut.xtx.xdriver.off4) v(xdut.xtx.xdriver.sw4p) v(xdut.b4) v(xdut.xtx.loopp)
 
 * mean of each off middle node against vmid as the first window opens
 meas tran vmid_early avg v(xdut.xtx.vmid) from=185n to=195n
@@ -41,7 +38,6 @@ foreach node xbank.sp0 xbank.sp1 xbank.sp2 xbank.sp3 xbank.sp4 xbank.sn0 xbank.s
   meas tran mean avg v(xdut.xtx.$node) from=185n to=195n
   let offset = abs(mean - vmid_early)
   let worst = (worst + offset + abs(worst - offset)) / 2
-  echo "offset $node = $&offset"
 end
 let wake_offset_mv = 1e3 * worst
 echo "vmid_v = $&vmid_early"
