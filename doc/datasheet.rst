@@ -3,8 +3,9 @@ PESCA datasheet
 
 PESCA is a duty-cycled 2.45 GHz on-off-keyed beacon transmitter for a SKY130 microcontroller. A
 complementary cross-coupled LC oscillator drives an on-chip loop antenna through a complementary
-differential driver. Data keys the oscillator and the driver together by switching their NMOS tails
-through a 1:5 current mirror from a 0.4 mA reference. The carrier is tuned by a 6-bit binary
+differential driver. Data keys the oscillator and the driver by switching their NMOS tails through
+1:5 current mirrors from a 0.4 mA reference, and the driver stays quiet until the carrier is
+calibrated. The carrier is tuned by a 6-bit binary
 MIM bank, and at every wake-up the calibration logic counts the prescaler's output against the
 32 MHz reference clock and searches the bank code, so the carrier is set on chip before the first
 bit is sent. While disabled the transmitter draws only leakage from its supply.
@@ -62,13 +63,19 @@ sky130_fd_sc_hd cells supplied at vdd and loads div with one flip-flop clock pin
    * - en
      - input
      - asynchronous
-     - Enable. While en is low the tank is held at vdd, the loop at vss and the prescaler is
+     - Enable. While en is low the tank and the loop are held at vdd and the prescaler is
        static, so no path from vdd conducts. Connect it to en of pesca_cal.
    * - data
      - input
      - asynchronous
-     - Key. The oscillator and the driver run while en and data are both high. Connect it to
-       tx_data of pesca_cal.
+     - Oscillator key. The oscillator runs while en and data are both high. Connect it to
+       tx_data of pesca_cal, which is high through the search.
+   * - drive
+     - input
+     - asynchronous
+     - Driver key. The driver drives the loop while en and drive are both high, and the loop is
+       clamped to vdd otherwise. Connect it to tx_drive of pesca_cal, which is low through the
+       search, so the loop never radiates a trial code.
    * - b0 .. b5
      - input
      - clk (from code[5:0])
@@ -113,7 +120,7 @@ sky130_fd_sc_hd cells supplied at vdd and loads div with one flip-flop clock pin
    * - data
      - input
      - asynchronous
-     - Data to send, passed to tx_data once the search is done.
+     - Data to send, passed to tx_data and tx_drive once the search is done.
    * - div
      - input
      - div
@@ -131,7 +138,12 @@ sky130_fd_sc_hd cells supplied at vdd and loads div with one flip-flop clock pin
    * - tx_data
      - output
      - combinational
-     - Key to pesca_tx data, data or not done. It is high until done, so the carrier runs
+     - Oscillator key to pesca_tx data, data or not done. It is high until done, so the carrier
+       runs during the whole search.
+   * - tx_drive
+     - output
+     - combinational
+     - Driver key to pesca_tx drive, data and done. It is low until done, so the loop is quiet
        during the whole search.
    * - code[5:0]
      - output
@@ -519,8 +531,10 @@ Wake-up
 
 win and target are set before en rises and must hold until done. A wake-up runs as follows.
 
-#. en rises. The transmitter starts, and because tx_data is high until done, the carrier runs and
-   drives the loop during the whole search. The prescaler starts with it.
+#. en rises. The oscillator starts, and because tx_data is high and tx_drive low until done, the
+   carrier runs during the whole search while the loop stays clamped. A pair of gate capacitors
+   is switched onto the tank while the driver is quiet, so the search sees the carrier that the
+   driving transmitter will have. The prescaler starts with the oscillator.
 #. pesca_cal leaves reset through its synchroniser and raises busy. Both stored counts are
    cleared and the search starts at code 32.
 #. Each of the six steps tests one bit, from bit 5 down to bit 0. It waits two reference cycles for
@@ -531,8 +545,9 @@ win and target are set before en rises and must hold until done. A wake-up runs 
    is cleared, so a div that stops never leaves a stale count (Design review, R17).
 #. After the last step the counts of the two codes on either side of target have both been
    measured, and the code whose count lies nearer target is kept. busy falls and done rises.
-#. From then on tx_data follows data, and every data edge reaches the keying circuit through one
-   gate. code holds until en falls.
+#. From then on tx_data and tx_drive follow data, and every data edge reaches the keying circuit
+   through one gate. The loop starts at the first high data after done. code holds until en
+   falls.
 
 When en falls the transmitter stops and pesca_cal is reset at once: busy and done fall, code
 returns to 0, and the counter and the synchronisers of the div domain are cleared. The next
