@@ -86,7 +86,7 @@ foreach code 0 63
     end
     foreach bit 2 3 4 5
       foreach side p n
-        let device = vecmax(abs(v(xdut.xtx.xdriver.sw{$side}{$bit}) - v(xdut.b{$bit})))
+        let device = vecmax(abs(v(xdut.xtx.xdriver.sw{$bit}{$side}) - v(xdut.b{$bit})))
         let driver_oxide = (driver_oxide + device + abs(driver_oxide - device)) / 2
       end
     end
