@@ -244,3 +244,47 @@ vmid must therefore be about 0.7 vdd rather than 0.6 vdd. The off oxide is then 
 ff crossing and 1.74 V at fast, and the 1.98 V ceiling leaves room up to about 0.77 vdd. The bank
 draws about 3.8 pC from vmid at enable, so vmid must also be stiff. Through 3 kohm at 0.7 vdd the
 enable case takes 163 ns, and through 10 kohm 309 ns.
+
+A switched MIM did not track the quiet driver's load
+----------------------------------------------------
+
+The first compensation of the quiet search was a pair of 4 x 4 um MIMs switched across the tank
+while the driver is quiet, as a bank unit is. Short decks at code 26 (carrier with the driver
+quiet and keyed, 15 to 30 ns after a kick, schematic bank) read the quiet carrier 0.068 % above
+the keyed one at tt, 0.242 % below at slow and 0.134 % above at fast, a spread of 0.38 % against
+the 0.1 % budget. The load it stands for is mostly the driver's PMOS gates through their coupling
+MIMs, and it is smaller at slow, where a MIM is larger. Gate capacitance that is inverted only while
+the driver is quiet (nfet_01v8 7 x 1 um per side, gate on the tank, source and drain on a node
+that is low while quiet) tracks it: the same decks read +0.032 %, -0.014 % and -0.016 %.
+
+A quiet driver clamped to vss stressed its own oxides
+-----------------------------------------------------
+
+With the search quiet the tank keeps swinging the driver's coupled gates by about 0.43 V around
+their holds, which are at vdd while quiet. With the loop clamped to vss as in an off bit, a PMOS
+gate at vdd plus the swing faced a drain at 0 V, about 2.4 V at fast. Holding the gates firmly
+enough to stop the swing (a switch across each gate pair) loaded the tank by 1.9 % of carrier and
+was not kept. The loop is now clamped to vdd, so drains and holds sit at the same rail and the
+swing is all the driver's oxides see (0.45 V at fast). The disabled state holds the loop at vdd
+as well, where the driver's PMOS devices have no drain voltage to leak with.
+
+The quiet clamp sees its drain above vdd
+----------------------------------------
+
+While the search runs, the loop clamp (pfet_01v8, gate on key_drv at 0 V, drain on the loop) sees
+the loop's coupled ripple above vdd. In the decks above at fast the largest gate-to-drain voltage
+was 1.9836 V with the varactors on key_drv (key_drv ripples 2.1 mV below vss), 1.9819 V with the
+varactors moved to an inverter of their own, and 1.9813 V with the across switch widened from 16
+to 48 um, which also shortens the ring-down of an off bit. Shorting the gate pairs removed more of
+the ripple but was not kept (above). The figure is the supply's upper limit plus about 1.3 mV of
+carrier ripple, and the search_oxide row states it.
+
+The loop MIMs' bias inverter was too weak at slow
+-------------------------------------------------
+
+The driver's switched loop MIMs are biased like the bank's off bits. With a 2 um PMOS on a vdd well
+and vmid at 0.6 vdd, the inverter gave about 1 uA at slow, and the middle node of bit 4 rose
+linearly at 5 mV/ns, still 75 mV short of vmid when the first window opened (benches/wake.sp at
+slow). The PMOS is now 8 um on a well of its own at vmid, and vmid comes from about 3 kohm at
+0.7 vdd: the same bench reads every off node of the bank and the driver within 0.8 mV of vmid at
+190 ns.
