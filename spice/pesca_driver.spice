@@ -32,13 +32,22 @@ xmf bias_foot key_drv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as
 xmq inp key inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * A quiet driver loads the tank less than a driving one, mostly by its pmos
-* gates, so gate capacitance that is inverted only while the driver is quiet
-* makes up the difference and tracks it over the corners. The varactors have
-* an inverter of their own, so the tank's swing stays off the clamps' gates.
-xvqp quiet_n inp quiet_n vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xvqn quiet_n inn quiet_n vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* gates, by 1.3 % of carrier at fast to 1.6 % at slow. Two parts switched on
+* only while the driver is quiet make it up: gate capacitance of low-threshold
+* devices, inverted at every corner and nearly flat over them, and a MIM, which
+* is larger at slow. Their sizes are the fit of both to the offset at the three
+* corners. The varactors and the MIM switches follow an inverter of their own,
+* so the tank's swing stays off the clamps' gates.
+xvqp quiet_n inp quiet_n vss sky130_fd_pr__nfet_01v8_lvt w=4.55 l=1 ad=1.32 as=1.32 pd=9.88 ps=9.88  $ about 0.9 % of carrier at every corner
+xvqn quiet_n inn quiet_n vss sky130_fd_pr__nfet_01v8_lvt w=4.55 l=1 ad=1.32 as=1.32 pd=9.88 ps=9.88
 xiqn quiet_n damp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xiqp quiet_n damp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xcqp inp qmp sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05  $ about 0.65 % of carrier at slow, 0.39 % at fast
+xcqn inn qmn sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+xsqp qmp damp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xsqn qmn damp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xrqp qmp vmid vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ off middle nodes at vmid, as in the bank
+xrqn qmn vmid vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 
 * loop resonating capacitors
 xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
