@@ -1,5 +1,5 @@
 # fixed centring capacitance, kept equal to xcf, xmcp and xmcn of spice/pesca_cap_bank.spice
-set fixed_mim 6
+set fixed_mim 4.8
 set fixed_mos 4
 
 # unit plate width of each bit (all are 2 um long), kept equal to the bit's units in the schematic

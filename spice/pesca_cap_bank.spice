@@ -3,7 +3,7 @@
 * is off, so an off switch's gate sees vmid rather than vdd under the carrier's swing
 
 * fixed centring capacitance
-xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 0.08 pf across the tank, sized with both drawn blocks extracted
+xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8  $ 0.05 pf across the tank, sized with both drawn blocks extracted
 xmcp vss outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gate capacitance moves a few percent where mim moves 12
 xmcn vss outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
