@@ -50,8 +50,8 @@ xrqp qmp vmid vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ off middle nodes at
 xrqn qmn vmid vss sky130_fd_pr__res_high_po w=0.35 l=27.3
 
 * loop resonating capacitors
-xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
-xcrn loopn vss sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
+xcrn loopn vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9
 
 * The bank's upper bits switch about 10 fF per code onto each loop terminal.
 * The code that calibration finds carries the MIM corner, so the loop's MIM
