@@ -46,8 +46,10 @@ xcqp inp qmp sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05  $ about 0.65 % of carrier
 xcqn inn qmn sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
 xsqp qmp damp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xsqn qmn damp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xrqp qmp vmid vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ off middle nodes at vmid, as in the bank
-xrqn qmn vmid vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrqp qmp offq vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ middle nodes at vmid while driving, as an off bank bit's
+xrqn qmn offq vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xiqmn offq damp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0 V while quiet, so vmid feeds no on switch
+xiqmp offq damp vmid vmid sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * loop resonating capacitors
 xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
