@@ -288,3 +288,40 @@ linearly at 5 mV/ns, still 75 mV short of vmid when the first window opened (ben
 slow). The PMOS is now 8 um on a well of its own at vmid, and vmid comes from about 3 kohm at
 0.7 vdd: the same bench reads every off node of the bank and the driver within 0.8 mV of vmid at
 190 ns.
+
+Gate capacitance alone did not track the corners
+------------------------------------------------
+
+With the extracted bank and vmid at 0.7 vdd, the 7 x 1 um nfet_01v8 varactors of the quiet search
+left the quiet carrier 0.31 % above the driving one at slow (code 11), 0.11 % at tt (code 20) and
+0.02 % below at fast (code 26): the search offset of the trim bench missed its 0.1 % at slow. The
+same varactors as nfet_01v8_lvt left +0.21, +0.06 and -0.07 %. Without any compensation the offset
+is 1.62, 1.46 and 1.31 %, the lvt varactors take out 1.41, 1.41 and 1.37 %, and a switched 4 x 4 um
+MIM takes out 1.12, 0.86 and 0.67 % (scratch decks of the trim bench's runs at 30 ns, 2026-12-24).
+Fitting both to the three corners gave lvt varactors of 4.55 x 1 um and a 3.05 x 3.05 um MIM, which
+read +0.009, +0.005 and -0.016 % at the same codes.
+
+The re-centred band moved the loop off the carrier at slow
+----------------------------------------------------------
+
+After the fixed MIM of the bank went from 6 to 4.8 um, calibration found codes 17, 28 and 35 at
+slow, tt and fast where it had found 11, 20 and 26, so the loop carried about one code of MIM more
+than at its design point. At slow the loop then resonated below the carrier, the driving carrier
+moved, and the search offset read 0.137 % at code 17 (trim bench at slow). The loop's fixed MIM went
+from 23.5 to 22.9 um: the offset reads -0.020, +0.008 and -0.016 % at codes 17, 28 and 35, and the
+loop current rose from 9.9 to 10.8 mA at slow (scratch decks, 30 ns runs).
+
+A first cut of the band's fixed MIM, 4.2 um, moved the whole band up by 2.7 %, twice the estimate
+from the step per code, and left the bottom of the band at fast 0.66 % from its limit; 4.8 um
+balances the top at ff_hot_high_passives (0.9 % of margin) against the bottom at
+ss_cold_low_passives (0.44 %).
+
+The quiet MIM's bias loaded vmid
+--------------------------------
+
+The middle nodes of the quiet search's switched MIM were first biased from vmid through 25 kohm
+each. While the search runs their switch is on and holds them at 0 V, so the two resistors drew
+about 90 uA from vmid's 3 kohm source and pulled it from 1.13 to 0.90 V at slow: the wake bench read
+624 mV between the off middle nodes and their level at the first window. They are now biased from
+an inverter on vmid that is at 0 V while the driver is quiet, as an off bank bit's are, and the
+same bench reads 2.4 mV.
