@@ -19,12 +19,13 @@ Block diagram
 
 ::
 
-    iref   en   data                   clk 32 MHz   win[1:0]   target[11:0]
-      |     |     |                        |           |           |
-      |     |     |  tx_data         +-----v-----------v-----------v-----+
-      |     |     +<-----------------+ pesca_cal (rtl)                    |<---- div
-      |     |     |                  | window, edge counter, SAR          |       |
-    +-v-----v-----v---------+        +---------------+--------------------+       |
+    iref   en   data  drive             clk 32 MHz   win[1:0]   target[11:0]
+      |     |     |     |                  |           |           |
+      |     |     |     |  tx_drive  +-----v-----------v-----------v-----+
+      |     |     |     +<-----------+ pesca_cal (rtl)                    |<---- div
+      |     |     |        tx_data   | window, edge counter, SAR          |       |
+      |     |     +<-----------------+                                    |       |
+    +-v-----v-----v-----v---+        +---------------+--------------------+       |
     | pesca_keying          |                        | code[5:0]                  |
     | 1:5 mirror, hold, damp|               +--------v--------+          +-------+--------+
     +--+---------+---+---+--+               | pesca_cap_bank  |          | pesca_prescaler|
@@ -532,9 +533,9 @@ Wake-up
 win and target are set before en rises and must hold until done. A wake-up runs as follows.
 
 #. en rises. The oscillator starts, and because tx_data is high and tx_drive low until done, the
-   carrier runs during the whole search while the loop stays clamped. A pair of gate capacitors
-   is switched onto the tank while the driver is quiet, so the search sees the carrier that the
-   driving transmitter will have. The prescaler starts with the oscillator.
+   carrier runs during the whole search while the loop stays clamped. Low-threshold gate
+   capacitors and a small MIM are switched onto the tank while the driver is quiet, so the search
+   sees the carrier that the driving transmitter will have. The prescaler starts with the oscillator.
 #. pesca_cal leaves reset through its synchroniser and raises busy. Both stored counts are
    cleared and the search starts at code 32.
 #. Each of the six steps tests one bit, from bit 5 down to bit 0. It waits two reference cycles for

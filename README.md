@@ -8,12 +8,13 @@ clock and binary-searches a 6-bit MIM bank, so the carrier is set on chip before
 sent.
 
 ```
- iref   en   data                   clk 32 MHz   win[1:0]   target[11:0]
-   |     |     |                        |           |           |
-   |     |     |  tx_data         +-----v-----------v-----------v-----+
-   |     |     +<-----------------+ pesca_cal (rtl)                    |<---- div
-   |     |     |                  | window, edge counter, SAR          |       |
- +-v-----v-----v---------+        +---------------+--------------------+       |
+ iref   en   data  drive             clk 32 MHz   win[1:0]   target[11:0]
+   |     |     |     |                  |           |           |
+   |     |     |     |  tx_drive  +-----v-----------v-----------v-----+
+   |     |     |     +<-----------+ pesca_cal (rtl)                    |<---- div
+   |     |     |        tx_data   | window, edge counter, SAR          |       |
+   |     |     +<-----------------+                                    |       |
+ +-v-----v-----v-----v---+        +---------------+--------------------+       |
  | pesca_keying          |                        | code[5:0]                  |
  | 1:5 mirror, hold, damp|               +--------v--------+          +-------+--------+
  +--+---------+---+---+--+               | pesca_cap_bank  |          | pesca_prescaler|
