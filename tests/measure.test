@@ -624,26 +624,31 @@ test tuning-13 {a carrier whose frequency still moves in the window fails} -body
     list $status [string match {*code 8: carrier not settled, the halves of the window differ by*} $output]
 } -result {1 1}
 
-# keying post: en rises at 20 ns, data falls at 520 ns and rises at 1020 ns,
-# en falls at 1520 ns, on amplitude 5.6 mA, rise 4 ns, fall 3 ns, floor 1e-3
+# keying post: en rises at 20 ns and the tank starts with it; done raises drive at 80 ns and the
+# loop starts; data falls at 520 ns and rises at 1020 ns, and en falls at 1520 ns. Tank 0.9 V and
+# loop 5.6 mA, each with a floor of 1e-3 of its level, rise 4 ns, fall 3 ns. data is the
+# oscillator's key (high before done) and drive the driver's.
 
 set keying_amplitude 5.6e-3
 set keying_floor 5.6e-6
 set keying_time [cases::grid 0 1.6e-6 10e-12]
-set keying_pins [list \
-    [cases::logic $keying_time {20e-9 1520e-9} 0 1.8 100e-12] \
-    [cases::logic $keying_time {520e-9 1020e-9} 1 1.8 100e-12]]
+set keying_en [cases::logic $keying_time {20e-9 1520e-9} 0 1.8 100e-12]
+set keying_data [cases::logic $keying_time {520e-9 1020e-9} 1 1.8 100e-12]
+set keying_drive [cases::logic $keying_time {80e-9 520e-9 1020e-9} 0 1.8 100e-12]
+set keying_tank [cases::keyed $keying_time $carrier 0.9 {{20e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 0.9e-3]
 set keying_current [cases::keyed $keying_time $carrier $keying_amplitude \
-    {{20e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
+    {{80e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
+set keying_columns {time iloop vd en data drive}
 set keying_directory [file join $work keying]
 file mkdir $keying_directory
-cases::write [file join $keying_directory keying.txt] {time iloop en data} \
-    [list $keying_time $keying_current {*}$keying_pins]
+cases::write [file join $keying_directory keying.txt] $keying_columns \
+    [list $keying_time $keying_current $keying_tank $keying_en $keying_data $keying_drive]
 
-# mean squares over a 500 ns bit, from the integrals of the envelopes
-set on_square [expr {(($keying_amplitude + $keying_floor) ** 2 * 500e-9
-    - 2 * $keying_amplitude * ($keying_amplitude + $keying_floor) * 4e-9
-    + $keying_amplitude ** 2 * 2e-9) / 500e-9 / 2}]
+# mean squares over the on bits (440 ns from done and 500 ns from the data rise) and over the
+# 500 ns off bit, from the integrals of the envelopes
+set on_square [expr {(($keying_amplitude + $keying_floor) ** 2 * 940e-9
+    - 2 * 2 * $keying_amplitude * ($keying_amplitude + $keying_floor) * 4e-9
+    + 2 * $keying_amplitude ** 2 * 2e-9) / 940e-9 / 2}]
 set off_square [expr {($keying_amplitude ** 2 * 1.5e-9 + 2 * $keying_amplitude * $keying_floor * 3e-9
     + $keying_floor ** 2 * 500e-9) / 500e-9 / 2}]
 
@@ -654,18 +659,21 @@ test keying-1 {figures of a known keyed carrier} -body {
     set fall [expr {-3 * log(0.1 - 0.9 * 1e-3)}]
     list $status [dict keys $result] \
         [absolute [dict get $result rise_enable_ns] $rise 0.3] \
+        [absolute [dict get $result rise_done_ns] $rise 0.3] \
         [absolute [dict get $result rise_data_ns] $rise 0.3] \
         [absolute [dict get $result fall_data_ns] $fall 0.3] \
         [absolute [dict get $result fall_enable_ns] $fall 0.3] \
         [absolute [dict get $result on_off_db] [expr {10 * log10($on_square / $off_square)}] 0.05] \
-        [relative [dict get $result on_ma_rms] [expr {sqrt($on_square) * 1e3}] 2e-3]
-} -result {0 {rise_enable_ns rise_data_ns fall_data_ns fall_enable_ns on_off_db on_ma_rms} ok ok ok ok ok ok}
+        [relative [dict get $result on_ma_rms] [expr {sqrt($on_square) * 1e3}] 2e-3] \
+        [relative [dict get $result search_ma_rms] [expr {$keying_floor / sqrt(2.0) * 1e3}] 2e-2]
+} -result {0 {rise_enable_ns rise_done_ns rise_data_ns fall_data_ns fall_enable_ns on_off_db on_ma_rms search_ma_rms} ok ok ok ok ok ok ok ok}
 
 test keying-2 {a data pin that never rises again fails} -body {
     set directory [file join $work keying_stuck]
     file mkdir $directory
-    cases::write [file join $directory keying.txt] {time iloop en data} [list $keying_time $keying_current \
-        [lindex $keying_pins 0] [cases::logic $keying_time {520e-9} 1 1.8 100e-12]]
+    cases::write [file join $directory keying.txt] $keying_columns [list $keying_time $keying_current \
+        $keying_tank $keying_en [cases::logic $keying_time {520e-9} 1 1.8 100e-12] \
+        [cases::logic $keying_time {80e-9 520e-9} 0 1.8 100e-12]]
     post keying_post.tcl $directory 1.8
 } -match glob -result {1 {*no data rise after*}}
 
@@ -680,8 +688,9 @@ test keying-4 {a missing supply fails} -body {
 test keying-5 {a carrier that is never keyed off fails} -body {
     set directory [file join $work keying_always_on]
     file mkdir $directory
-    set current [cases::keyed $keying_time $carrier $keying_amplitude {{20e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
-    cases::write [file join $directory keying.txt] {time iloop en data} [list $keying_time $current {*}$keying_pins]
+    set current [cases::keyed $keying_time $carrier $keying_amplitude {{80e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
+    cases::write [file join $directory keying.txt] $keying_columns \
+        [list $keying_time $current $keying_tank $keying_en $keying_data $keying_drive]
     post keying_post.tcl $directory 1.8
 } -match glob -result {1 {*envelope is not below 10 % *}}
 
