@@ -173,8 +173,10 @@ test top-3 {a missing include fails} -setup {
 # whole bench on a stand-in simulator
 
 # The stand-in reads the code from the deck's wrdata line and writes a sine
-# carrier of the linear bank with a loop current of 6 mA peak. Its mode
-# damages the run in one way.
+# carrier of the linear bank with a loop current of 6 mA peak. With the
+# driver quiet the carrier is 0.02 % higher, the loop current 1000 times
+# smaller, and the log gives an oxide voltage of 1.5 V plus 1 mV per code.
+# Its mode damages the run in one way.
 proc stand_in {folder mode} {
     set bin [file join $folder bin]
     file mkdir $bin
@@ -185,7 +187,7 @@ set deck [lindex $argv end]
 set channel [open $deck]
 set text [read $channel]
 close $channel
-if {![regexp -line {^wrdata (trim_c(\d+)\.txt) vd iloop$} $text -> file code]} {
+if {![regexp -line {^wrdata (trim_c(\d+)(_quiet)?\.txt) vd iloop$} $text -> file code quiet]} {
     puts "Error: no wrdata line"
     exit 1
 }
@@ -206,6 +208,12 @@ if {$mode eq "truncated"} {
     set stop [expr {$stop - 10}]
 }
 set frequency [expr {2.62e9 - $code * 0.36e9 / 63.0}]
+set loop 6e-3
+if {$quiet ne ""} {
+    set frequency [expr {$frequency * 1.0002}]
+    set loop 6e-6
+    puts [format "search_oxide_v = %.4f" [expr {1.5 + $code * 1e-3}]]
+}
 set pi [expr {acos(-1.0)}]
 set channel [open $file w]
 puts $channel [format "%-24s %-24s %-24s" time vd iloop]
@@ -213,7 +221,7 @@ set steps [expr {int(round(($stop - $from) / 0.005))}]
 for {set index 0} {$index <= $steps} {incr index} {
     set time [expr {($from + $index * 0.005) * 1e-9}]
     set phase [expr {2.0 * $pi * $frequency * $time}]
-    puts $channel [format "%.15e %.15e %.15e" $time [expr {0.9 * sin($phase)}] [expr {6e-3 * sin($phase - 0.3)}]]
+    puts $channel [format "%.15e %.15e %.15e" $time [expr {0.9 * sin($phase)}] [expr {$loop * sin($phase - 0.3)}]]
 }
 close $channel
 }]
@@ -266,8 +274,17 @@ test bench-1 {the bench prints the code, carrier, error and loop current of the 
     list $status [dict get $values code] \
         [expr {abs([dict get $values carrier_ghz] - $carrier) < 2e-5}] \
         [expr {abs([dict get $values carrier_error_pct] - abs($carrier - 2.45) / 2.45 * 100) < 2e-3}] \
-        [expr {abs([dict get $values loop_ma_rms] - 6.0 / sqrt(2.0)) < 0.01}]
-} -result {0 30 1 1 1}
+        [expr {abs([dict get $values loop_ma_rms] - 6.0 / sqrt(2.0)) < 0.01}] \
+        [expr {abs([dict get $values f_c30_quiet_ghz] - $carrier * 1.0002) < 2e-5}] \
+        [expr {abs([dict get $values search_offset_pct] - 0.02) < 2e-3}] \
+        [expr {abs([dict get $values search_quiet_db] - 60.0) < 0.05}] \
+        [dict get $values search_oxide_v]
+} -result {0 30 1 1 1 1 1 1 1.5320}
+
+test bench-8 {the search runs with the driver quiet and only the found code runs driving} -body {
+    bench clean
+    lsort [lmap path [glob -directory [file join $::work run_clean run] trim_c*.txt] {file tail $path}]
+} -result {trim_c16_quiet.txt trim_c24_quiet.txt trim_c28_quiet.txt trim_c29_quiet.txt trim_c30.txt trim_c30_quiet.txt trim_c32_quiet.txt}
 
 test bench-2 {a simulator that exits with an error fails the bench} -body {
     bench crash
@@ -283,7 +300,7 @@ test bench-4 {an aborted simulation fails the bench} -body {
 
 test bench-5 {a run that writes no waveform fails the bench} -body {
     bench no_file
-} -match glob -result {1 {*trim_c32.txt: no such file*}}
+} -match glob -result {1 {*trim_c32_quiet.txt: no such file*}}
 
 test bench-6 {a truncated waveform fails the bench} -body {
     bench truncated
