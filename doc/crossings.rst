@@ -42,12 +42,12 @@ are the other combinations that its ranges allow, and they are run outside CI by
 Runs
 ----
 
-Every figure below comes from ``make crossings`` on commit ffdfbb8, the commit of the CI run that
-the README's table names, run on 2026-12-24 in worktrees of their own: the keying bench at each
-crossing in one worktree, and the tuning, trim and idle benches in three more. The core and the
-bank are extracted with their fingers joined, as in CI. The idle run at ss_cold_low_passives was
-repeated with the ``as_printed`` entry of the idle bench that signoff/pesca.toml now holds (below).
-Every row of the four benches is met at every crossing.
+The tuning figures below come from ``make crossings CROSSING_BENCHES=tuning`` of 2026-12-24 on the
+design of the README's CI run, with the pairs' computed gate resistance in the joined netlist, the
+4.8 um fixed MIM of the bank, vmid and the quiet search's compensation. The core and the bank are
+extracted with their fingers joined, as in CI. The keying, trim and idle tables further down come
+from ``make crossings`` on commit ffdfbb8, before these changes, and were not run again on the
+current design.
 
 Tuning
 ------
@@ -62,56 +62,72 @@ Tuning
      - Smallest step (%)
      - Division
      - Bank oxide, code 0 (V)
-     - Pair oxide, code 0 (V)
+     - Bank oxide, code 63 (V)
+     - Driver oxide, code 0 (V)
+     - Driver oxide, code 63 (V)
    * - ss_cold_low_passives
-     - 2.6435
-     - 2.3591
-     - 0.228
-     - 0.154
+     - 2.6564
+     - 2.3661
+     - 0.250
+     - 0.192
      - 16
-     - 2.07
-     - 1.24
+     - 1.555
+     - 1.645
+     - 1.671
+     - 1.639
    * - ff_low_vdd_hot
-     - 2.5595
-     - 2.2539
-     - 0.251
-     - 0.138
+     - 2.5747
+     - 2.2625
+     - 0.245
+     - 0.174
      - 16
-     - 2.02
-     - 1.08
+     - 1.500
+     - 1.640
+     - 1.665
+     - 1.639
    * - ff_cold_high_passives
-     - 2.5599
-     - 2.1834
-     - 0.306
-     - 0.212
+     - 2.5793
+     - 2.1963
+     - 0.309
+     - 0.223
      - 16
-     - 2.50
-     - 1.23
+     - 1.876
+     - 2.010
+     - 2.018
+     - 1.996
    * - ss_hot
-     - 2.5796
-     - 2.2603
-     - 0.255
-     - 0.168
+     - 2.5931
+     - 2.2699
+     - 0.253
+     - 0.185
      - 16
-     - 2.07
-     - 1.18
+     - 1.547
+     - 1.645
+     - 1.680
+     - 1.643
    * - ff_hot_high_passives
-     - 2.5278
-     - 2.1627
-     - 0.297
-     - 0.210
+     - 2.5442
+     - 2.1737
+     - 0.305
+     - 0.202
      - 16
-     - 2.04
-     - 1.09
+     - 1.522
+     - 1.641
+     - 1.674
+     - 1.640
 
 The limits are at least 2.5235 GHz for the top, at most 2.3765 GHz for the bottom and at most
-0.4 % for a step. The top at ff_hot_high_passives has 0.17 % of margin, the least of any corner:
+0.4 % for a step. The top at ff_hot_high_passives has 0.82 % of margin, the least of any corner:
 high MIM and the hot, low supply together lower the whole band. The bottom at ss_cold_low_passives
-has 0.74 %, because low MIM lifts the band. The largest gate-oxide voltage of an off bank switch,
-2.50 V, is at ff_cold_high_passives (Design review, R16).
+has 0.44 %, because low MIM lifts the band. The bank's fixed MIM of 4.8 um, which followed a first cut of
+4.2 um (Design failures), leaves these two margins; no other size was run at the crossings.
 
-Keying
-------
+The oxide row misses at ff_cold_high_passives: 2.018 V in the driver at code 0 and 2.010 V in the
+bank at code 63, where every bank switch is on with its gate at vdd. The bank's off switches stay
+at or under 1.876 V with their middle nodes at vmid. signoff/pending lists the row.
+
+Keying (commit ffdfbb8, not rerun)
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +179,8 @@ Every rise and fall is well inside its 40 ns, and the active power within 35 mW.
 is the tight row, 30.51 dB at ss_hot and 30.77 dB at ss_cold_low_passives against 30 dB, and it
 moves by about 0.4 dB with the carrier's phase at the data edges (Design failures).
 
-Trim and idle
--------------
+Trim and idle (commit ffdfbb8, not rerun)
+-----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +235,8 @@ junction and subthreshold leakage, so the idle bench in signoff/pesca.toml now l
 Not run
 -------
 
-Only the four benches of ``make crossings`` ran at the crossings. The calibration, cosim, noise,
+On the current design only the tuning bench ran at the crossings; the keying, trim and idle
+figures above are those of commit ffdfbb8. The calibration, cosim, noise,
 drift and bias benches and the mismatch samples were not run there.
 
 A first tuning and trim run at ff_hot_high_passives was made in a worktree that still held the

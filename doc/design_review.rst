@@ -297,3 +297,133 @@ switched loop MIM). It worked cases in its own ngspice decks with the extracted 
        run.
      - this document and the README
      - Done.
+
+Review of the landed specification and of revision 3
+----------------------------------------------------
+
+One fresh reviewer read the landed netlists, layouts, benches and logic, and worked its cases in
+short decks of its own on the extracted core and bank; a second read revision 3 of the plan, in
+which the driver gets a key of its own. Their findings that belong to the quiet search, the gate
+resistance, the oxide stress and the keying margin follow. R35 and R36 (the FSK tones and the warm
+start) belong to the modes that come later and stand in signoff/pending under fsk_mode.
+
+Figures marked CI come from the CI run of 2026-12-24 named in the README's results; the others
+come from single-bench runs of the same day on the same design (``signoff sim`` at one corner and
+the codes given), from ``make crossings CROSSING_BENCHES=tuning``, or from scratch decks of the trim
+bench's runs (Design failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R26
+     - tx_data is data or not done, so the driver is keyed through the whole 49 us search, and
+       about 10 mA rms flows in the loop at trial codes some 40 MHz below the band.
+     - serious
+     - The driver has a key of its own, drive, which pesca_cal drives from tx_drive (data and
+       done). While it is low the loop is clamped to vdd, and the oscillator's key, the tank
+       short and the core's gate holds stay on tx_data.
+     - search_quiet, carrier_on_transistors and loop_current (trim), rise_done (keying), the
+       logic bench, the reset test and the cosim bench
+     - Met. The loop current of every trial code is 55.3 to 56.1 dB below the keyed level at
+       the three corners (trim, CI), and the keying bench reads 0.014 mA rms in the loop
+       between enable and done at slow and code 63.
+   * - R27
+     - The pairs' gate resistance, about 16 ohm per device with one contact per island, is in no
+       simulation; 20 ohm moves the top of the band below its limit at ff, 1.62 V, 70 C with high
+       passives.
+     - serious
+     - Every island is contacted at both ends and the gates are strapped on metal2, so each pair
+       device has 8.3 to 9.1 ohm (Gate resistance), which tools/join_fingers.tcl puts in series
+       with each joined pair gate. The band is re-centred with a 4.8 um fixed MIM in place of
+       6 um.
+     - tuning_top and tuning_bottom at every corner (CI) and at every crossing
+     - Met. At the crossings the top is at least 2.5442 GHz (ff_hot_high_passives, limit
+       2.5235) and the bottom at most 2.3661 GHz (ss_cold_low_passives, limit 2.3765).
+   * - R28
+     - An off bank switch sees 2.38 V across its oxide at fast and 2.50 V at ff, 1.98 V, 0 C
+       with high passives.
+     - moderate
+     - The middle nodes of every off bit of the bank and the driver sit at vmid, 0.7 vdd from
+       about 3 kohm, switched off with en. They are back within 2.4 mV of vmid when the first
+       window opens (wake_offset at slow).
+     - oxide (tuning, fast), wake_offset, and the crossings
+     - Open. The off switches of the bank stay at or under 1.88 V at every crossing, but at
+       code 63 every switch is on with its gate at vdd and the carrier's ripple takes its channel
+       below vss: oxide reads 1.9987 V at fast (single-bench run before the last loop change; the
+       CI figure is in the README), and the driver reads 2.018 V at code 0 at
+       ff_cold_high_passives. Listed in signoff/pending with its figures.
+   * - R29
+     - on_off has 0.4 dB of margin at slow and code 63; loop current rings down through a series
+       circuit of about 25 ohm.
+     - moderate
+     - Each terminal is clamped to vdd through a 96 um PMOS, about 21 ohm, near half the loop's
+       characteristic impedance, with a 48 um PMOS and an 8 um NMOS across the terminals; the
+       driver's key has its own gate line.
+     - on_off at every corner (CI, code 63) and at the calibrated code at slow
+     - Met the 33 dB aim at slow: 33.01 dB at code 63 and 33.87 dB at code 18, the code that the
+       quiet search finds at slow (single-bench keying runs).
+   * - R30
+     - The driver's switched loop MIMs float while their switch is off; sw2p reaches -0.36 V at
+       fast.
+     - minor
+     - Each middle node is biased from vmid through 25 kohm by an inverter whose PMOS has its own
+       well on vmid.
+     - wake_offset, and the driver's switch oxides in the tuning bench
+     - Met.
+   * - R31
+     - The keying bench's 8 fC kick at the pin edge is absorbed by the hold switches and the tank
+       short.
+     - minor
+     - The kick is applied 1.6 ns after the enable and data edges, once the holds have let go.
+     - rise_enable and rise_data
+     - Done.
+   * - R32
+     - The core's tank wiring is uneven: outp carries 92.9 fF to vdd against 81.4 fF on outn.
+     - minor
+     - The tank tracks change places at the centre of each row.
+     - the core's extraction (Gate resistance, Wiring of the two tank halves)
+     - Met: 77.9 and 77.1 fF.
+   * - R33
+     - No bench shows the start-up or the loop stability of the prescaler's self-biased input
+       stages.
+     - moderate
+     - benches/prescaler_bias.sp starts every stage from both rails, and
+       benches/prescaler_loop.sp breaks each stage's loop at its gate.
+     - prescaler_startup and prescaler_phase_margin
+     - Met: at most 0.033 mV of spread 30 ns after enable, and at least 68.3 degrees of phase
+       margin (single-bench runs at the three corners).
+   * - R34
+     - A quiet driver loads the tank less than a driving one, 1.3 % of carrier at fast to 1.6 % at
+       slow, so a quiet search finds a code off the carrier used in transmission.
+     - serious
+     - nfet_01v8_lvt gate capacitors (4.55 x 1 um per side) and a 3.05 um MIM per side are
+       switched onto the tank while the driver is quiet. The gate capacitors take out about the
+       same share at every corner and the MIM more at slow; their sizes are the fit of both
+       (Design failures). The loop's fixed MIM went from 23.5 to 22.9 um to keep the loop on the
+       carrier at the codes that calibration now finds.
+     - search_offset and carrier_on_transistors (trim)
+     - Met: the quiet carrier lies within 0.05 % of the driving one at the found code at the
+       three corners (trim, CI).
+   * - R37
+     - CI is at its limits, 146 to 162 CPU minutes and 28 to 32 min.
+     - serious
+     - The trim bench runs each trial code once, quiet, from a kicked operating point, and only
+       the found code again driving. The sharing of one record between the tuning and the
+       calibration benches is not built: signoff gives each bench's figures under its own name,
+       and both names are locked rows.
+     - the CPU minutes of every clean-clone run (CI time)
+     - Open, listed as ci_time in signoff/pending with the figures of the last run.
+   * - R38
+     - With the loop quiet until done, rise_enable read on the loop would read the whole search.
+     - serious
+     - rise_enable is read on the tank's envelope, rise_done on the loop from the drive edge at
+       done, and the keying bench drives done from a kit buffer 60 ns after en.
+     - rise_enable and rise_done (keying)
+     - Met: rise_done 8.8 ns at slow and code 63, 8.0 ns at code 18 (single-bench keying runs).
