@@ -35,66 +35,82 @@ characteristics, the calibration procedure and the curves.
 ## Results
 
 The table comes from spec/table.md and the run folders of the CI run of 2026-12-24 on commit
-ffdfbb8 (`bash .ci/run` in a clean clone with an empty HOME, 28 min 20 s of wall time and 146 CPU
-minutes on 8 cores), which ended with SIGNOFF PASS for signoff/pesca.toml and both drawn blocks. The CI run on commit
-9f2335a (29 min 44 s, 156 CPU minutes) wrote the same table to every digit.
+835fa6c (`bash .ci/run` in a clean clone with an empty HOME, 40 min 36 s of wall time and 217 CPU
+minutes on 8 cores). Its spec check of signoff/pesca.toml ended OPEN, every failure listed in
+signoff/pending, and its fault check failed on one planted fault (below), which signoff/pending now
+lists; both drawn blocks ended with SIGNOFF PASS. The CI run of the commit that lists it is named
+in CI time.
 The oscillator core and the capacitor bank are simulated as extracted layouts with the parallel
-fingers of each transistor joined (CI time), and the keying circuit, the driver, the prescaler and
-the kit cells of the benches from their netlists. signoff marks each transistor row "met on the
-schematic", its word for a simulated row; the core and the bank in them are the extracted ones. A
-mismatch row is the worst of five samples at each corner. The model rows come from the real-number
-model fitted at each corner and sample by the calibration bench.
+fingers of each transistor joined and the computed gate resistance of the core's pairs in series
+with their gates (Gate resistance), and the keying circuit, the driver, the prescaler and the kit
+cells of the benches from their netlists. signoff marks each transistor row "met on the schematic",
+its word for a simulated row; the core and the bank in them are the extracted ones. A mismatch row
+is the worst of five samples at each corner. The model rows come from the real-number model fitted
+at each corner and sample by the calibration bench.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| tuning_top | at least 2.5235 GHz | 2.5915 | 2.5647 | 2.5794 | extracted | met |
-| tuning_bottom | at most 2.3765 GHz | 2.2710 | 2.1643 | 2.3363 | extracted | met |
-| step_max | at most 0.4 % | 0.260 | 0.348 | 0.206 | extracted | met |
-| step_min | at least 0 % | 0.149 | 0.294 | 0.067 | extracted | met |
-| step_max_mismatch | at most 0.4 % | 0.263 | 0.351 | 0.207 | extracted | met, 5 samples each |
-| step_min_mismatch | at least 0 % | 0.144 | 0.289 | 0.064 | extracted | met, 5 samples each |
+| tuning_top | at least 2.5235 GHz | 2.6058 | 2.5821 | 2.5994 | extracted | met |
+| tuning_bottom | at most 2.3765 GHz | 2.2801 | 2.1764 | 2.3470 | extracted | met |
+| step_max | at most 0.4 % | 0.254 | 0.352 | 0.200 | extracted | met |
+| step_min | at least 0 % | 0.182 | 0.248 | 0.111 | extracted | met |
+| step_max_mismatch | at most 0.4 % | 0.259 | 0.356 | 0.201 | extracted | met, 5 samples each |
+| step_min_mismatch | at least 0 % | 0.177 | 0.247 | 0.105 | extracted | met, 5 samples each |
 | divide_min, divide_max | 16 | 16 | 16 | 16 | extracted | met |
-| carrier_error | at most 0.5 % | 0.0459 | 0.0095 | 0.0029 | model | met |
-| carrier_error_mismatch | at most 0.5 % | 0.1302 | 0.0909 | 0.0901 | model | met, 5 samples each |
+| carrier_error | at most 0.5 % | 0.0330 | 0.1349 | 0.0274 | model | met |
+| carrier_error_mismatch | at most 0.5 % | 0.1161 | 0.1983 | 0.1196 | model | met, 5 samples each |
 | calibration_time | at most 60 us | 49.243 | 49.243 | 49.243 | model | met |
-| model_agreement | at most 0.5 % | 0.1013 | 0.0549 | 0.0350 | model and extracted | met, codes 21 and 42 |
-| logic_bench | 0 failures | 0 of 100 | 0 of 100 | 0 of 100 | model and RTL | met |
-| logic_bench_checks | at least 7 | 100 | 100 | 100 | model and RTL | met |
-| carrier_on_transistors | at most 0.5 % | 0.0438 (code 26) | 0.1125 (code 15) | 0.0122 (code 32) | extracted | met |
+| model_agreement | at most 0.5 % | 0.0871 | 0.0382 | 0.0195 | model and extracted | met, codes 21 and 42 |
+| logic_bench | 0 failures | 0 of 124 | 0 of 124 | 0 of 124 | model and RTL | met |
+| logic_bench_checks | at least 7 | 124 | 124 | 124 | model and RTL | met |
+| carrier_on_transistors | at most 0.5 % | 0.0558 (code 28) | 0.1998 (code 18) | 0.0225 (code 35) | extracted | met, searched with the driver quiet |
 | closed_loop | at least 2 | 2 | | | extracted and RTL | met |
-| loop_current | at least 4 mA | | 10.62 | | extracted | met |
-| rise_enable | at most 40 ns | 6.74 | 10.00 | 5.31 | extracted | met |
-| rise_data | at most 40 ns | 7.75 | 10.89 | 5.91 | extracted | met |
-| fall_data | at most 40 ns | 0.71 | 0.87 | 0.81 | extracted | met |
-| fall_enable | at most 40 ns | 0.79 | 0.92 | 0.83 | extracted | met |
-| on_off | at least 30 dB | 31.76 | 30.38 | 32.68 | extracted | met |
-| active_power | at most 35 mW | 10.14 | | | extracted | met |
-| idle_current | at most 5 uA | | | 1.37 | extracted | met |
+| loop_current | at least 4 mA | | 10.90 | | extracted | met |
+| rise_enable | at most 40 ns | 3.96 | 7.53 | 3.25 | extracted | met, on the tank |
+| rise_data | at most 40 ns | 5.91 | 8.78 | 4.89 | extracted | met |
+| fall_data | at most 40 ns | 0.59 | 0.58 | 0.64 | extracted | met |
+| fall_enable | at most 40 ns | 0.70 | 0.84 | 0.49 | extracted | met |
+| on_off | at least 30 dB | 34.74 | 33.01 | 33.67 | extracted | met, code 63 |
+| active_power | at most 35 mW | 10.36 | | | extracted | met |
+| idle_current | at most 5 uA | | | 1.93 | extracted | met |
 | reset_unknowns | 0 | 0 | | | RTL | met |
-| reset_outputs_checked (project) | at least 9 | 9 | | | RTL | met |
+| reset_outputs_checked (project) | at least 9 | 10 | | | RTL | met |
 | route_violations | 0 | 0 | | | routed pesca_cal | met |
-| setup and hold slack, slow Liberty, 5 % derate | at least 0 ns | | 2.138, 0.240 | | routed pesca_cal | met |
-| setup and hold slack, fast Liberty, 5 % derate | at least 0 ns | | | 4.424, 0.093 | routed pesca_cal | met |
-| bias_startup (project) | at most 10 mV | 1.26 | 2.48 | 0.25 | extracted | met |
-| tail_headroom (project) | at least 50 mV | 370 | 278 | 534 | extracted | met |
+| setup and hold slack, slow Liberty, 5 % derate | at least 0 ns | | 2.172, 0.302 | | routed pesca_cal | met |
+| setup and hold slack, fast Liberty, 5 % derate | at least 0 ns | | | 4.431, 0.085 | routed pesca_cal | met |
+| rise_done (project) | at most 40 ns | 5.51 | 8.81 | 3.44 | extracted | met, loop from the drive edge at done |
+| search_quiet (project) | at least 40 dB | 56.09 | 55.27 | 55.99 | extracted | met |
+| search_offset (project) | at most 0.1 % | 0.0448 | 0.0492 | 0.0075 | extracted | met |
+| search_oxide (project) | at most 1.98 V | 1.8012 | 1.6211 | 1.9812 | extracted | missed at fast, listed in signoff/pending |
+| oxide (project) | at most 1.98 V | 1.8604 | 1.6879 | 1.9983 | extracted | missed at fast, listed in signoff/pending |
+| wake_offset (project) | at most 10 mV | 2.32 | 2.36 | 1.16 | extracted | met |
+| bias_startup (project) | at most 10 mV | 1.25 | 2.51 | 0.27 | extracted | met |
+| tail_headroom (project) | at least 50 mV | 364 | 262 | 547 | extracted | met |
 | osc_tail (project) | 1.6 to 2.4 mA | 1.90 | 1.66 | 2.11 | extracted | met |
-| phase_noise (stretch) | at most -100 dBc/Hz | -115.0 | -114.6 | -114.6 | extracted | met, an estimate from .noise |
-| drift (stretch) | at most 0.3 % | 0.96 | 0.13 | 1.50 | extracted | missed, listed in signoff/pending |
-| core_area, bank_area (stretch) | no limit | 9708 um2, 12677 um2 | | | drawn layout | measured |
+| prescaler_startup (project) | at most 10 mV | 0.0035 | 0.0334 | 0.0005 | schematic prescaler | met |
+| prescaler_phase_margin (project) | at least 45 degrees | 68.8 | 68.3 | 78.3 | schematic prescaler | met |
+| phase_noise (stretch) | at most -100 dBc/Hz | -114.6 | -114.1 | -114.2 | extracted | met, an estimate from .noise |
+| drift (stretch) | at most 0.3 % | 0.90 | 0.09 | 1.49 | extracted | missed, listed in signoff/pending |
+| core_area, bank_area (stretch) | no limit | 10462 um2, 12635 um2 | | | drawn layout | measured |
 
 The flow runs once and times its own slow and fast Liberty corners, and the reset test is an RTL
-simulation that no corner bears on, so their figures stand in one column. The three planted faults
-of signoff/pesca.toml were caught in the same run: the diode branch switch of the reference with
-the wrong polarity (idle_current 401.5 uA at fast), the code register without its reset
-(reset_unknowns 6) and bank bit 4's switches gated from the first driver inverter, which leaves
-them off (carrier_error 1.29 % at tt). The drawn blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry
-steps of the bank (bank_dnl, at most 0.34 off one unit), the core's tail current from a kit mirror
-(1.65 to 2.13 mA), and the planted open unit of the bank, which LVS catches.
+simulation that no corner bears on, so their figures stand in one column. Of the three planted
+faults of signoff/pesca.toml, two were caught in the same run: the diode branch switch of the
+reference with the wrong polarity (idle_current 402.1 uA at fast) and the code register without its
+reset (reset_unknowns 6). The third, bank bit 4's switches gated from the first driver inverter,
+moved carrier_error at slow from 0.1349 to 0.7093 %, but at tt the faulty bank's carrier did not
+settle in the calibration bench's keyed run, the bench stopped with that error, and signoff counts
+a run with no value as not caught; it stays in as a listed miss in signoff/pending. The drawn
+blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry steps of the bank
+(bank_dnl), the core's tail current from a kit mirror, and the planted open unit of the bank,
+which LVS catches.
 
-The on/off ratio has 0.4 dB of margin at slow, and it moves by about that much with the phase of
-the carrier at the data edges (Design failures). The gate oxide of an off bank switch sees up to
-2.38 V at fast and code 0 (Design review, R16). The crossings of process, supply, temperature and
-passives beyond these corners are given in Crossings.
+The search runs with the driver quiet and the loop clamped, and the carrier is read with the driver
+driving at the code that search found. The on/off ratio at the code that the quiet search finds at
+slow, code 18, is 33.87 dB (a single-bench keying run of the same day, outside CI). The oxide rows
+miss at fast by up to 18 mV: a switch that is on holds its gate at vdd, 1.98 V at fast, and the
+carrier's ripple takes its channel below vss (Design review, R28). The crossings of process,
+supply, temperature and passives beyond these corners are given in Crossings.
 
 ## Commands
 
@@ -141,8 +157,8 @@ Calibration logic flow in doc/ gives the constraints, the corners and the figure
 |---|---|---|
 | pesca_osc_core | spice/pesca_osc_core.spice | DC cross-coupled PMOS pair, NMOS pair cross-coupled through MIM with its poly gate bias, switches that hold the coupled gates and the tank at vdd |
 | pesca_cap_bank | spice/pesca_cap_bank.spice | fixed centring capacitance and 63 MIM units in six binary bits, each with its switch, gate driver and poly bias resistors |
-| pesca_keying | spice/pesca_keying.spice | 0.4 mA reference branch with its enable switch, 1:5 tails for the oscillator and the driver, one reference unit for the driver's PMOS bias, transmission gate on the mirror gate line, hold_n, key and damp logic |
-| pesca_driver | spice/pesca_driver.spice | complementary branches whose gates are coupled from the tank through MIM, their bias, MIM that resonates the loop (part of it switched by code bits 2 to 5), damping of the loop and the tank while key is low |
+| pesca_keying | spice/pesca_keying.spice | 0.4 mA reference branch with its enable switch, 1:5 tails for the oscillator and the driver, one reference unit for the driver's PMOS bias, transmission gates on the two mirror gate lines, hold_n, key (en and data), key_drv (en and drive) and damp logic, and vmid, the bias of every off bank and loop switch |
+| pesca_driver | spice/pesca_driver.spice | complementary branches whose gates are coupled from the tank through MIM, their bias, MIM that resonates the loop (part of it switched by code bits 2 to 5), the loop clamps to vdd and the damping while drive is low, the tank short while key is low, and the gate capacitors and MIM switched onto the tank while the driver is quiet |
 | pesca_prescaler | spice/pesca_prescaler.spice | input buffer with a matched dummy, four TSPC divide-by-2 stages, output buffer |
 | pesca_tx | spice/pesca_tx.spice | top level with the coils and the loop of spice/pesca_passives.spice |
 | pesca_cal | rtl/pesca_cal.sv | calibration logic, with rtl/pesca_cal_cosim.sv as its d_cosim wrapper |
@@ -179,16 +195,16 @@ than 2 um (`plates` at the top of the script), so that every carry step stays ne
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| largest carry step, in steps from code 0 to 1 (bank_dnl, at most 0.5 off one) | 1.31 | 1.29 | 1.34 |
-| smallest carry step, in steps from code 0 to 1 | 0.98 | 0.95 | 0.98 |
-| step from code 0 to 1, differential | 3.62 fF | 4.53 fF | 2.85 fF |
-| span from code 0 to 63, differential | 222 fF | 277 fF | 175 fF |
+| largest carry step, in steps from code 0 to 1 (bank_dnl, at most 0.5 off one) | 1.30 | 1.29 | 1.33 |
+| smallest carry step, in steps from code 0 to 1 | 0.96 | 0.94 | 0.98 |
+| step from code 0 to 1, differential | 3.59 fF | 4.48 fF | 2.82 fF |
+| span from code 0 to 63, differential | 219 fF | 273 fF | 173 fF |
 
-The figures come from benches/bank.sp in the CI run of commit ffdfbb8 (the bank's own
-configuration, an AC run of the extracted bank alone). The bank takes 12,677 um2 and the core
-9,708 um2 (the bank_area and core_area rows of the same run, each the bounding box of the drawn
+The figures come from benches/bank.sp in the CI run of commit 835fa6c (the bank's own
+configuration, an AC run of the extracted bank alone). The bank takes 12,635 um2 and the core
+10,462 um2 (the bank_area and core_area rows of the same run, each the bounding box of the drawn
 cell).
 
 The extracted core and bank carry their wiring in place of the schematic's estimated wire loads.
-With them the band of the transmitter is 2.5915 to 2.2710 GHz at tt in the same run, and it holds
-2.45 GHz with at least 3 % on either side at every corner (Results).
+With them the band of the transmitter is 2.6058 to 2.2801 GHz at tt in the CI run of commit
+835fa6c, and it holds 2.45 GHz with at least 3 % on either side at every corner (Results).
