@@ -225,16 +225,17 @@ The characteristics below are given at the specification's three corners.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of 2026-12-24 on commit ffdfbb8 (``bash .ci/run`` in a
-clean clone), as ``signoff run`` printed them and its run folders hold them. That run ended with
-SIGNOFF PASS. Every transistor figure is from the whole transmitter in ngspice with the oscillator
-core and the capacitor bank extracted from their layouts, the parallel fingers of each transistor
-joined, and the keying circuit, the driver and the prescaler as schematics, written "extracted core
-and bank" below. The calibration figures come from the real-number model, whose parameters the
-calibration bench fits at each corner and mismatch sample from runs of the extracted core and bank,
-around the RTL of pesca_cal. A corner left empty is one at which the specification does not set
-the row. Limits are the specification's unless the row is marked as the project's own or as a
-stretch row, which is printed and gates nothing.
+Every figure below comes from the CI run of 2026-12-24 on commit 835fa6c (``bash .ci/run`` in a
+clean clone), as ``signoff run`` printed them and its run folders hold them. Its spec check ended
+OPEN with every failure listed in signoff/pending. Every transistor figure is from the whole
+transmitter in ngspice with the oscillator core and the capacitor bank extracted from their
+layouts, the parallel fingers of each transistor joined and the computed gate resistance of the
+core's pairs in series with their gates, and the keying circuit, the driver and the prescaler as
+schematics, written "extracted core and bank" below. The calibration figures come from the
+real-number model, whose parameters the calibration bench fits at each corner and mismatch sample
+from runs of the extracted core and bank, around the RTL of pesca_cal. A corner left empty is one
+at which the specification does not set the row. Limits are the specification's unless the row is
+marked as the project's own or as a stretch row, which is printed and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -250,52 +251,52 @@ stretch row, which is printed and gates nothing.
      - Run
    * - Highest carrier (GHz), tuning_top
      - code 0
-     - 2.5915
-     - 2.5647
-     - 2.5794
+     - 2.6058
+     - 2.5821
+     - 2.5994
      - at least 2.5235
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Lowest carrier (GHz), tuning_bottom
      - code 63
-     - 2.2710
-     - 2.1643
-     - 2.3363
+     - 2.2801
+     - 2.1764
+     - 2.3470
      - at most 2.3765
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Largest step between adjacent codes (%), step_max
      - adjacent pairs among codes 0 to 4, 7 and 8, 15 and 16, 31 and 32
-     - 0.260
-     - 0.348
-     - 0.206
+     - 0.254
+     - 0.352
+     - 0.200
      - at most 0.4
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Smallest step between adjacent codes (%), step_min
      - as step_max, signed along the code
-     - 0.149
-     - 0.294
-     - 0.067
+     - 0.182
+     - 0.248
+     - 0.111
      - at least 0
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Largest step with mismatch (%), step_max_mismatch
      - worst of 5 mismatch samples
-     - 0.263
-     - 0.351
-     - 0.207
+     - 0.259
+     - 0.356
+     - 0.201
      - at most 0.4
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Smallest step with mismatch (%), step_min_mismatch
      - worst of 5 mismatch samples
-     - 0.144
-     - 0.289
-     - 0.064
+     - 0.177
+     - 0.247
+     - 0.105
      - at least 0
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Prescaler division, divide_min and divide_max
      - codes 0 and 63
      - 16
@@ -303,23 +304,23 @@ stretch row, which is printed and gates nothing.
      - 16
      - exactly 16
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Carrier error after calibration (%), carrier_error
      - 2.45 GHz, target 1225, 256-cycle window
-     - 0.0459
-     - 0.0095
-     - 0.0029
+     - 0.0330
+     - 0.1349
+     - 0.0274
      - at most 0.5
      - model fitted to the extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Carrier error after calibration with mismatch (%), carrier_error_mismatch
      - worst of 5 mismatch samples, each fitted on its own
-     - 0.1302
-     - 0.0909
-     - 0.0901
+     - 0.1161
+     - 0.1983
+     - 0.1196
      - at most 0.5
      - model fitted to the extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Calibration time (us), calibration_time
      - from the rise of en to done, 256-cycle window
      - 49.243
@@ -327,15 +328,15 @@ stretch row, which is printed and gates nothing.
      - 49.243
      - at most 60
      - model and pesca_cal RTL
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Model against transistors (%), model_agreement
      - frequency at codes 21 and 42, which the fit does not use
-     - 0.1013
-     - 0.0549
-     - 0.0350
+     - 0.0871
+     - 0.0382
+     - 0.0195
      - at most 0.5
      - model and extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Failed checks of the logic bench, logic_bench
      - every case of the bench around the model
      - 0
@@ -343,23 +344,39 @@ stretch row, which is printed and gates nothing.
      - 0
      - 0
      - model and pesca_cal RTL
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Checks of the logic bench, logic_bench_checks
      - as logic_bench
-     - 100
-     - 100
-     - 100
+     - 124
+     - 124
+     - 124
      - at least 7
      - model and pesca_cal RTL
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Carrier error at the code found on transistors (%), carrier_on_transistors
-     - 2.45 GHz, search of the bank code on the transmitter
-     - 0.0438 (code 26)
-     - 0.1125 (code 15)
-     - 0.0122 (code 32)
+     - 2.45 GHz, code searched with the driver quiet, carrier read with it driving
+     - 0.0558 (code 28)
+     - 0.1998 (code 18)
+     - 0.0225 (code 35)
      - at most 0.5
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
+   * - Quiet against driving carrier at the found code (%), search_offset
+     - as carrier_on_transistors
+     - 0.0448
+     - 0.0492
+     - 0.0075
+     - at most 0.1 (project)
+     - extracted core and bank
+     - CI 835fa6c
+   * - Loop current during the search below the keyed level (dB), search_quiet
+     - largest trial code against the found code driving
+     - 56.09
+     - 55.27
+     - 55.99
+     - at least 40 (project)
+     - extracted core and bank
+     - CI 835fa6c
    * - Search decisions right, closed_loop
      - two steps of pesca_cal through d_cosim, 8-cycle window
      - 2
@@ -367,87 +384,119 @@ stretch row, which is printed and gates nothing.
      -
      - at least 2
      - extracted core and bank, pesca_cal RTL
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Loop current (mA rms), loop_current
      - at the code found on transistors
      -
-     - 10.62
+     - 10.90
      -
      - at least 4
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Rise after enable (ns), rise_enable
-     - code 63, envelope to 90 % from a 10 mV differential imbalance
-     - 6.74
-     - 10.00
-     - 5.31
+     - code 63, tank envelope to 90 % from a 10 mV differential imbalance
+     - 3.96
+     - 7.53
+     - 3.25
      - at most 40
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
+   * - Loop rise at done (ns), rise_done
+     - code 63, loop envelope to 90 % from the drive edge at done
+     - 5.51
+     - 8.81
+     - 3.44
+     - at most 40 (project)
+     - extracted core and bank
+     - CI 835fa6c
    * - Rise after data (ns), rise_data
-     - as rise_enable
-     - 7.75
-     - 10.89
+     - code 63, loop envelope to 90 %
      - 5.91
+     - 8.78
+     - 4.89
      - at most 40
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Fall after data (ns), fall_data
      - code 63, envelope down 20 dB
-     - 0.71
-     - 0.87
-     - 0.81
+     - 0.59
+     - 0.58
+     - 0.64
      - at most 40
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Fall after enable (ns), fall_enable
      - as fall_data
-     - 0.79
-     - 0.92
-     - 0.83
+     - 0.70
+     - 0.84
+     - 0.49
      - at most 40
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Loop current on/off ratio (dB), on_off
      - code 63, 2 Mb/s, whole bits with their ring-down
-     - 31.76
-     - 30.38
-     - 32.68
+     - 34.74
+     - 33.01
+     - 33.67
      - at least 30
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Active power (mW), active_power
      - code 63, keyed on, from vdd with the iref source
-     - 10.14
+     - 10.36
      -
      -
      - at most 35
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Disabled supply current (uA), idle_current
      - en low, code 0, from vdd with the iref source
      -
      -
-     - 1.37
+     - 1.93
      - at most 5
      - extracted core and bank
-     - CI ffdfbb8
-   * - Bias settled from either rail (mV), bias_startup
-     - code 32, 30 ns after enable
-     - 1.26
-     - 2.48
-     - 0.25
+     - CI 835fa6c
+   * - Largest gate-oxide voltage (V), oxide
+     - codes 0 and 63, driver keyed, bank, core and driver
+     - 1.860
+     - 1.688
+     - 1.998
+     - at most 1.98 (project), missed at fast
+     - extracted core and bank
+     - CI 835fa6c
+   * - Largest gate-oxide voltage during the search (V), search_oxide
+     - quiet driver and its clamps
+     - 1.801
+     - 1.621
+     - 1.981
+     - at most 1.98 (project), missed at fast
+     - extracted core and bank
+     - CI 835fa6c
+   * - Off middle nodes against vmid at the first window (mV), wake_offset
+     - 190 ns after enable
+     - 2.32
+     - 2.36
+     - 1.16
      - at most 10 (project)
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
+   * - Bias settled from either rail (mV), bias_startup
+     - code 32, 30 ns after enable
+     - 1.25
+     - 2.51
+     - 0.27
+     - at most 10 (project)
+     - extracted core and bank
+     - CI 835fa6c
    * - Tail headroom, Vds less Vdsat (mV), tail_headroom
      - code 32, oscillating
-     - 370
-     - 278
-     - 534
+     - 364
+     - 262
+     - 547
      - at least 50 (project)
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Oscillator tail current (mA), osc_tail
      - code 32, oscillating
      - 1.90
@@ -455,36 +504,54 @@ stretch row, which is printed and gates nothing.
      - 2.11
      - 1.6 to 2.4 (project)
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
+   * - Prescaler input stages settled from either rail (mV), prescaler_startup
+     - 30 ns after enable
+     - 0.0035
+     - 0.0334
+     - 0.0005
+     - at most 10 (project)
+     - schematic prescaler
+     - CI 835fa6c
+   * - Prescaler input stages' phase margin (degrees), prescaler_phase_margin
+     - worst of five loops, each broken at its gate
+     - 68.8
+     - 68.3
+     - 78.3
+     - at least 45 (project)
+     - schematic prescaler
+     - CI 835fa6c
    * - Phase noise (dBc/Hz), phase_noise
      - 1 MHz offset, code 32, estimate from .noise
-     - -115.0
      - -114.6
-     - -114.6
+     - -114.1
+     - -114.2
      - at most -100 (stretch)
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Carrier drift (%), drift
      - 0 to 70 C, code 32
-     - 0.96
-     - 0.13
-     - 1.50
+     - 0.90
+     - 0.09
+     - 1.49
      - at most 0.3 (stretch)
      - extracted core and bank
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Area (um2), core_area and bank_area
      - oscillator core, capacitor bank
-     - 9708, 12677
+     - 10462, 12635
      -
      -
      - none
      - drawn layout
-     - CI ffdfbb8
+     - CI 835fa6c
 
-Every row is met except the drift stretch row, which the calibration at every wake-up removes. The
-on/off ratio has 0.4 dB of margin at slow, and it moves by about that much with the phase of the
-carrier at the data edges (Design failures). The crossings of process, supply, temperature and
-passives beyond these corners are given in Crossings.
+Every row is met except the two oxide rows at fast and the drift stretch row. A switch that is on
+holds its gate at vdd, 1.98 V at fast, and the carrier's ripple takes its channel up to about
+20 mV below vss, so the oxide rows miss by up to 18 mV (Design review, R28); the calibration at
+every wake-up removes the drift. At the code that the quiet search finds at slow, code 18, the
+on/off ratio is 33.87 dB (a single-bench keying run of the same day, outside CI). The crossings of
+process, supply, temperature and passives beyond these corners are given in Crossings.
 
 Calibration logic
 ~~~~~~~~~~~~~~~~~
@@ -503,23 +570,23 @@ derate.
    * - Routing violations, route_violations
      - 0
      - 0
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Setup and hold slack at the slow Liberty corner (ns)
-     - 2.138, 0.240
+     - 2.172, 0.302
      - at least 0
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Setup and hold slack at the fast Liberty corner (ns)
-     - 4.424, 0.093
+     - 4.431, 0.085
      - at least 0
-     - CI ffdfbb8
+     - CI 835fa6c
    * - Flip-flops
-     - 78 (61 on clk, 17 on div)
+     - 78
      -
-     - CI ffdfbb8
-   * - Unknown output bits after reset, reset_unknowns, with 9 bits checked
+     - CI 835fa6c
+   * - Unknown output bits after reset, reset_unknowns, with 10 bits checked
      - 0
      - 0
-     - CI ffdfbb8
+     - CI 835fa6c
 
 The reference clock is constrained at 32 MHz and div at 5.5 ns, the period of a 2.9 GHz carrier
 divided by 16. Calibration logic flow gives the constraints.
@@ -618,7 +685,7 @@ the transistor transmitter (the closed_loop row).
 Curves
 ------
 
-Both curves come from the run folders of the CI run of 2026-12-24 on commit ffdfbb8, the run of
+Both curves come from the run folders of the CI run of 2026-12-24 on commit 835fa6c, the run of
 the table above.
 
 .. figure:: pesca_tuning.png
@@ -628,17 +695,18 @@ the table above.
    model, omega^2 = 1/(L C) - (R/L)^2 with C the capacitance at code 0 plus that of every set bit,
    from the parameters that the calibration bench fitted at tt in the same run (L = 5.2 nH,
    R = 17.38 ohm). The line passes through the tt points at codes 0 and 2^k, which the fit uses,
-   lies within 0.10 % of the transistors at codes 21 and 42 (model_agreement) and 0.29 % above
-   them at code 63 (2.2776 GHz against 2.2710 GHz).
+   lies within 0.09 % of the transistors at codes 21 and 42 (model_agreement) and 0.22 % above
+   them at code 63 (2.2852 GHz against 2.2801 GHz).
 
 .. figure:: pesca_keying.png
 
-   Loop current of the keying bench at tt and code 63. The bench raises en at 20 ns, drops data
-   at 520 ns, raises it again at 1020 ns and drops en at 1520 ns. The dashed lines mark the edges
-   of en and data at half the supply, and the lower panels show the rise after the enable edge and
-   the fall after the first data edge. That run printed rises of 6.74 ns after enable and 7.75 ns
-   after data, falls of 0.71 ns after data and 0.79 ns after enable, an on/off ratio of 31.76 dB
-   and 10.14 mW of active power.
+   Loop current of the keying bench at tt and code 63. The bench raises en at 20 ns, done rises
+   60 ns later from a kit buffer and raises drive, data falls at 520 ns and rises again at
+   1020 ns, and en falls at 1520 ns. The dashed and dotted lines mark the edges of en, data and
+   drive at half the supply. The loop stays quiet while the oscillator runs from en to done, and
+   the lower panels show the loop's rise at done and its fall after the first data edge. That run
+   printed a tank rise of 3.96 ns after enable, a loop rise of 5.51 ns at done and 5.91 ns after
+   data, falls of 0.59 ns after data and 0.70 ns after enable, and an on/off ratio of 34.74 dB.
 
 Both curves are drawn by tools/plot_curves.py (``make plots``, with TUNING_TT, TUNING_SLOW,
 TUNING_FAST, MODEL_TT and KEYING_TT naming the run folders and the parameter file).

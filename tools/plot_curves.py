@@ -288,8 +288,8 @@ def plot_keying(painter):
     folder = setting("keying")
     if not folder:
         fail("no keying run folder given (keying)")
-    names = ["time", "iloop", "en", "data"]
-    time, current, enable, data = read_wave(os.path.join(folder, "keying.txt"), names)
+    names = ["time", "iloop", "en", "data", "drive"]
+    time, current, enable, data, drive = read_wave(os.path.join(folder, "keying.txt"), names)
     time = [value * 1e9 for value in time]
     current = [value * 1e3 for value in current]
 
@@ -305,13 +305,19 @@ def plot_keying(painter):
     data_fall = next((edge for edge in data_falls if edge > enable_rise), None)
     if data_fall is None:
         fail("no data fall after the enable rise")
+    # the driver's key rises at done, with the oscillator already running
+    drive_edges = crossings(time, drive, level, 1) + crossings(time, drive, level, -1)
+    done_rise = next((edge for edge in crossings(time, drive, level, 1) if edge > enable_rise), None)
+    if done_rise is None:
+        fail("no drive rise after the enable rise")
 
     peak = max(abs(value) for value in current) * 1.1
     enable_colour = (200, 40, 30)
     data_colour = (20, 140, 60)
+    drive_colour = (120, 60, 160)
 
     whole = Axes(painter, 70, 44, width - 20, 186, (time[0], time[-1]), (-peak, peak))
-    rise = Axes(painter, 70, 248, 325, height - 46, (enable_rise - 5, enable_rise + 25), (-peak, peak))
+    rise = Axes(painter, 70, 248, 325, height - 46, (done_rise - 5, done_rise + 25), (-peak, peak))
     fall = Axes(painter, 385, 248, width - 20, height - 46, (data_fall - 2, data_fall + 6), (-peak, peak))
 
     # the record as a band of each pixel column's extremes
@@ -341,12 +347,14 @@ def plot_keying(painter):
             axes.marker(edge, enable_colour, pya.Qt.DashLine)
         for edge in data_edges:
             axes.marker(edge, data_colour, pya.Qt.DashLine)
+        for edge in drive_edges:
+            axes.marker(edge, drive_colour, pya.Qt.DotLine)
         axes.unclip()
 
     whole.frame("time (ns)", "loop current (mA)", x_count=8, y_count=4)
     rise.frame("time (ns)", "loop current (mA)", x_count=6, y_count=4)
     fall.frame("time (ns)", "loop current (mA)", x_count=4, y_count=4)
-    rise.title("rise after enable")
+    rise.title("rise at done")
     fall.title("fall after data")
 
     def band_sample(x, y):
@@ -360,7 +368,8 @@ def plot_keying(painter):
         return draw
 
     legend(painter, [("loop current", band_sample), ("en edge", edge_sample(enable_colour)),
-                     ("data edge", edge_sample(data_colour))], whole.left, 12)
+                     ("data edge", edge_sample(data_colour)), ("drive edge", edge_sample(drive_colour))],
+           whole.left, 12)
 
 
 plots = {"tuning": plot_tuning, "keying": plot_keying}
