@@ -20,7 +20,8 @@ Records
      - 10 codes of 30 ns, codes 0 and 63 of 38 ns (30 ns in a mismatch sample), 4 ps step
      - 15 to 30 ns, prescaler periods from 5 ns
    * - trim
-     - six or seven search runs of 30 ns, and the final code again to 60 ns, 4 ps step
+     - six or seven search runs of 30 ns with the driver quiet, and the found code again driving
+       to 60 ns, 4 ps step
      - carrier 15 to 30 ns, loop current 45 to 60 ns
    * - calibration
      - codes 0 and 2^k of 30 ns, one keyed run of 54 ns and, at the nominal corners only, codes 21
@@ -30,7 +31,7 @@ Records
      - 0.98 us at a 5 ps maximum step
      - the two 8-cycle windows of the logic
    * - keying
-     - 1.6 us at a 5 ps maximum step
+     - 1.6 us at a 5 ps maximum step, done 60 ns after en
      - the whole record
    * - drift
      - two runs of 50 ns, 4 ps step
@@ -44,6 +45,15 @@ Records
    * - idle
      - 0.3 us at a 1 ns step
      - 200 to 300 ns
+   * - wake
+     - 200 ns at a 10 ps step
+     - 190 ns
+   * - prescaler_bias
+     - two runs of 30 ns at a 5 ps step
+     - 25 to 30 ns
+   * - prescaler_loop
+     - operating points and AC runs of the five broken loops
+     - 100 kHz to 100 GHz
 
 After the kick the envelope is flat within 0.1 % from about 5 ns at tt and 14 ns at slow, but the
 carrier frequency still settles with a time constant of about 4 ns. At tt a window of 5 to 20 ns
@@ -94,11 +104,12 @@ counts as at 2 ps.
 Whole run
 ---------
 
-The CI run of 2026-12-24 on commit ffdfbb8 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
-timed by ``/usr/bin/time -v``) took 28 min 20 s of wall time and 146 CPU minutes (8700 s of user
-and 75 s of system time) on 8 cores, and ended with SIGNOFF PASS for all three configurations. The
-CPU minutes of each bench below are the spans of the files in its run folders, from the first
-file written to the last, each run on one ngspice thread while others shared the eight cores.
+The CI run of 2026-12-24 on commit 835fa6c (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
+timed by ``/usr/bin/time -v``) took 40 min 36 s of wall time and 217 CPU minutes (12944 s of user
+and 97 s of system time) on 8 cores. Its spec check of signoff/pesca.toml took 1919 s and ended
+OPEN, and its fault check took 442 s. The CPU minutes of each bench below are the spans of the
+files in its run folders, from the first file written to the last, each run on one ngspice thread
+while others shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -106,61 +117,64 @@ file written to the last, each run on one ngspice thread while others shared the
    * - Bench
      - Runs
      - CPU minutes
+     - Start and end in the spec check (min)
    * - tuning
-     - 3 corners and 3 x 5 mismatch samples, 2.4 to 2.7 min each
-     - 45
+     - 3 corners and 3 x 5 mismatch samples, about 3.6 min each
+     - 65
+     - 0.6 to 11.5
    * - calibration
-     - 3 corners (2.5 to 2.7 min) and 3 x 5 mismatch samples (2.0 to 2.4 min)
-     - 41
+     - 3 corners and 3 x 5 mismatch samples
+     - 61
+     - 7.6 to 17.8
    * - keying
-     - 3 corners, 8.8 to 10.0 min each
-     - 29
+     - 3 corners, 13.5 to 14.8 min each
+     - 43
+     - 17.4 to 32.5
    * - cosim
      - tt
-     - 8
+     - 27
+     - 0.0 to 26.8
    * - trim
-     - 3 corners, 1.9 to 2.2 min each
-     - 6
-   * - noise and drift
+     - 3 corners
+     - 9
+     - 14.5 to 17.9
+   * - noise, drift and wake
      - 3 corners each
-     - 4
+     - 10
+     - 17.8 to 21.1
    * - flow
      - once (OpenROAD on two cores, both Liberty corners)
-     - 2.5
-   * - bias
-     - 3 corners
-     - 1
+     - 3
+     - 17.8 to 20.6
+   * - bias, prescaler_bias and prescaler_loop
+     - 3 corners each
+     - 2
+     - 20.6 to 21.5
    * - idle and reset
      - fast; once
      - under 0.1
+     -
    * - the three planted faults of signoff/pesca.toml
      - the bank fault rebuilds the layout and runs the calibration bench at three corners
-     - about 6 of wall time
+     - 7 of wall time
+     -
    * - drawn blocks (DRC, LVS, extraction, their benches and the bank's planted fault)
      - once each
-     - under 1 of wall time
-   * - layout, RTL build and the project's tests
-     - once
-     - about 1
+     - about 1 of wall time
+     -
 
-The spec check of signoff/pesca.toml took 1303 s and its faults 338 s. The keying runs are the
-longest single runs and started after the first tuning and calibration runs, so they set the end
-of the spec check.
+Against the CI run of commit ffdfbb8 (146 CPU minutes, 28 min 20 s), every transient record is
+slower: a tuning run takes about 3.6 min against 2.4 to 2.7 min, and one 30 ns tuning code took
+20.6 s of CPU at tt with nothing else running on this machine. The gate resistance is not the
+cause: the same code with the four series resistors removed took 22.9 s and 7520 time points, as
+with them. The circuit holds more devices (the quiet search's compensation, vmid and its
+inverters, the driver's own gate line and key). The cosim run took 27 min against 8. The keying
+runs start after the tuning and calibration runs and set the end of the spec check.
 
-The CI run of the same day on commit 9f2335a, whose benches differ from those of ffdfbb8 only in
-shared procedures that write the same decks, took 29 min 44 s of wall time and 156 CPU minutes
-(9376 s of user and 79 s of system time), ended with SIGNOFF PASS for all three configurations,
-and wrote a spec/table.md identical to that of ffdfbb8. Its spec check took 1383 s and its faults
-332 s, and the file spans of its run folders add to 49 CPU minutes for tuning, 44 for calibration
-and 31 for keying. The two runs lie 1 min 24 s apart, so the whole run sits just under the aim of
-30 minutes, with the keying runs, which start late, setting its end.
-
-The last clean-clone run, on commit cc53f0c (the same benches, with the calibration bench's own
-errors no longer caught and raised again), took 31 min 39 s of wall time and 162 CPU minutes
-(9615 s of user and 80 s of system time), ended with SIGNOFF PASS for all three configurations and
-wrote the same spec/table.md. Its spec check took 1435 s and its faults 376 s. Three runs of the
-same benches took 28 min 20 s, 29 min 44 s and 31 min 39 s, so the CI sits at the aim of 30
-minutes, not safely under it, and signoff/pending lists it.
+The record that the tuning and calibration benches both need (codes 0 and 2^k) is still made by
+each of them: signoff names every figure by the bench that prints it, and the rows of both benches
+are locked, so one bench cannot print the other's figures. The CI run is therefore over the aim of
+30 minutes and 180 CPU minutes, and signoff/pending lists it.
 
 Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
 minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and
