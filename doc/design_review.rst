@@ -307,7 +307,7 @@ which the driver gets a key of its own. Their findings that belong to the quiet 
 resistance, the oxide stress and the keying margin follow. R35 and R36 (the FSK tones and the warm
 start) belong to the modes that come later and stand in signoff/pending under fsk_mode.
 
-Figures marked CI come from the CI run of 2026-12-24 named in the README's results; the others
+Figures marked CI come from the CI run of 2026-12-24 on commit 835fa6c; the others
 come from single-bench runs of the same day on the same design (``signoff sim`` at one corner and
 the codes given), from ``make crossings CROSSING_BENCHES=tuning``, or from scratch decks of the trim
 bench's runs (Design failures).
@@ -356,8 +356,7 @@ bench's runs (Design failures).
      - oxide (tuning, fast), wake_offset, and the crossings
      - Open. The off switches of the bank stay at or under 1.88 V at every crossing, but at
        code 63 every switch is on with its gate at vdd and the carrier's ripple takes its channel
-       below vss: oxide reads 1.9987 V at fast (single-bench run before the last loop change; the
-       CI figure is in the README), and the driver reads 2.018 V at code 0 at
+       below vss: oxide reads 1.9983 V at fast (CI), and the driver reads 2.018 V at code 0 at
        ff_cold_high_passives. Listed in signoff/pending with its figures.
    * - R29
      - on_off has 0.4 dB of margin at slow and code 63; loop current rings down through a series

@@ -325,3 +325,14 @@ about 90 uA from vmid's 3 kohm source and pulled it from 1.13 to 0.90 V at slow:
 624 mV between the off middle nodes and their level at the first window. They are now biased from
 an inverter on vmid that is at 0 V while the driver is quiet, as an off bank bit's are, and the
 same bench reads 2.4 mV.
+
+The bank's planted fault left the keyed run unsettled
+-----------------------------------------------------
+
+With vmid at 0.7 vdd, the planted fault of bank bit 4 (its switches gated from the first inverter)
+no longer gives the calibration bench a figure at tt. With bit 4 clear its switches have vdd on
+their gates over middle nodes at vmid, and in the keyed run at code 32 the carrier's envelope still
+moved from 0.816 to 0.875 in the settled window, so the bench stopped. At slow the fault moved
+carrier_error from 0.1349 to 0.7093 %, over its 0.5 % limit, and at fast to 0.0165 % (CI run of
+835fa6c). signoff counts a run with no value as not caught, so the fault stands as a listed miss in
+signoff/pending; the bench's check of a settled envelope is kept as it is.
