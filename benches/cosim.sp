@@ -2,9 +2,11 @@ closed calibration loop of the logic on the transistor transmitter
 .include ../spice/pesca_tx.spice
 .include pesca_fixture.spice
 
-* With the 8-cycle window (250 ns) a count is f / 16 x 250 ns. At tt the trim bench reads
-* 2.4501 GHz at code 32 and 2.3593 GHz at code 48, or 38.28 and 36.87 counts, so a target
-* of 37 keeps bit 5 in the first step and clears bit 4 in the second.
+* With the 8-cycle window (250 ns) a count is f / 16 x 250 ns. At tt this bench read 2.4294 GHz
+* at code 32 and 2.3499 GHz at code 48 with the driver quiet (CI run of 2026-12-24 on 835fa6c),
+* or 37.96 and 36.72 counts, so a target of 37 keeps bit 5 in the first step and clears bit 4
+* in the second. The first count is within 0.04 of the boundary: a count of 37 there would
+* clear bit 5, and the bench would read one decision wrong.
 .param target=37
 
 vdd vdd 0 {vdd}
