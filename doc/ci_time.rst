@@ -163,6 +163,12 @@ while others shared the eight cores.
      - about 1 of wall time
      -
 
+The CI run of the same day on commit 4d147cf, which lists the bank fault's miss in
+signoff/pending and changes no circuit or bench, took 40 min 45 s of wall time and 221 CPU minutes
+(13137 s of user and 97 s of system time), wrote a spec/values.csv identical to that of 835fa6c,
+and ended with SIGNOFF OPEN for signoff/pesca.toml (spec check 1924 s, faults 424 s) and SIGNOFF
+PASS for both drawn blocks.
+
 Against the CI run of commit ffdfbb8 (146 CPU minutes, 28 min 20 s), every transient record is
 slower: a tuning run takes about 3.6 min against 2.4 to 2.7 min, and one 30 ns tuning code took
 20.6 s of CPU at tt with nothing else running on this machine. The gate resistance is not the

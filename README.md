@@ -38,8 +38,8 @@ The table comes from spec/table.md and the run folders of the CI run of 2026-12-
 835fa6c (`bash .ci/run` in a clean clone with an empty HOME, 40 min 36 s of wall time and 217 CPU
 minutes on 8 cores). Its spec check of signoff/pesca.toml ended OPEN, every failure listed in
 signoff/pending, and its fault check failed on one planted fault (below), which signoff/pending now
-lists; both drawn blocks ended with SIGNOFF PASS. The CI run of the commit that lists it is named
-in CI time.
+lists; both drawn blocks ended with SIGNOFF PASS. The CI run of commit 4d147cf, which lists it,
+wrote the same figures and ended with SIGNOFF OPEN for signoff/pesca.toml (CI time).
 The oscillator core and the capacitor bank are simulated as extracted layouts with the parallel
 fingers of each transistor joined and the computed gate resistance of the core's pairs in series
 with their gates (Gate resistance), and the keying circuit, the driver, the prescaler and the kit
