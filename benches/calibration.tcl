@@ -13,6 +13,7 @@ namespace eval calibration {
     variable carrier_window 0.45e-9
     variable envelope_step 0.05e-9
     variable division 16
+    variable tank_cm {}
 }
 
 source [file join $calibration::root benches trim.tcl]
@@ -78,16 +79,18 @@ proc calibration::capacitance {frequency inductance resistance} {
     expr {1.0 / ($inductance * ($omega * $omega + ($resistance / $inductance) ** 2))}
 }
 
-# carrier and loop current of one code, started near its settled amplitude
+# Carrier and loop current of one code, started at its oscillating common
+# mode, interpolated over the code from the primed codes 0 and 63. The loop
+# current still settles with a time constant of about 11 ns: its rms in the
+# window is the model's, not a settled figure.
 proc calibration::code_run {code} {
-    set wave [::trim::run_code $code $::trim::stop calibration]
-    if {[catch {::trim::carrier $wave} frequency]} {
+    variable tank_cm
+    set cm [expr {[dict get $tank_cm 0] + ([dict get $tank_cm 63] - [dict get $tank_cm 0]) * $code / 63.0}]
+    set wave [::trim::run_code $code $::trim::short_stop calibration 1 $cm]
+    if {[catch {::trim::carrier $wave $::trim::short_from $::trim::short_to} frequency]} {
         fail "code $code: $frequency"
     }
-    set time [dict get $wave time]
-    set edges [measure::within [measure::crossings $time [dict get $wave vd] 0.0 $::trim::hysteresis rise] \
-        $::trim::window_from $::trim::window_to]
-    set loop [measure::rms $time [dict get $wave iloop] [list [list [lindex $edges 0] [lindex $edges end]]]]
+    set loop [::trim::window_rms $wave $::trim::short_from $::trim::short_to]
     return [list $frequency $loop]
 }
 
@@ -295,6 +298,13 @@ proc calibration::main {} {
     dict with setup {}
     set sampled [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
     lassign [tank [file join $root spice pesca_passives.spice]] inductance resistance
+
+    # the tank's oscillating common mode at both ends of the band
+    variable tank_cm
+    set tank_cm [dict create]
+    foreach code {0 63} {
+        dict set tank_cm $code [::trim::prime $code calibration 1]
+    }
 
     # carrier and loop current at codes 0 and 2^k
     set measured [dict create]

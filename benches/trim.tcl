@@ -17,6 +17,14 @@ namespace eval trim {
     variable envelope_span 1e-9
     variable settled_pct 3.0
     variable drift_pct 0.05
+    # A record that starts with its tank at the common mode that it oscillates at
+    # is flat from about 5 ns (see prime).
+    variable early_kick 0.02e-9
+    variable short_stop 18e-9
+    variable short_from 6e-9
+    variable short_to 18e-9
+    variable prime_stop 10e-9
+    variable prime_from 5e-9
 }
 
 source [file join $trim::root tools pesca_measure.tcl]
@@ -102,17 +110,27 @@ xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig
 }]
 }
 
-proc trim::deck {code stop header netlist top fixture vdd name driving} {
+proc trim::deck {code stop header netlist top fixture vdd name driving {cm {}}} {
     variable kick
     variable kick_current
     variable window_from
     variable envelope_span
-    set kick_ns [format %g [expr {$kick * 1e9}]]
-    set kick_top_ns [format %g [expr {$kick * 1e9 + 0.01}]]
-    set kick_end_ns [format %g [expr {$kick * 1e9 + 0.02}]]
+    variable early_kick
+    variable short_from
+    set start $kick
+    set from $window_from
+    set held {}
+    if {$cm ne {}} {
+        set start $early_kick
+        set from $short_from
+        set held [format "\n* the tank held at the common mode that it oscillates at, and kicked at once\n.ic v(xdut.xtx.outp)=%.6g v(xdut.xtx.outn)=%.6g\n" $cm $cm]
+    }
+    set kick_ns [format %g [expr {$start * 1e9}]]
+    set kick_top_ns [format %g [expr {$start * 1e9 + 0.01}]]
+    set kick_end_ns [format %g [expr {$start * 1e9 + 0.02}]]
     set kick_ma [format %g [expr {$kick_current * 1e3}]]
     set stop_ns [format %g [expr {$stop * 1e9}]]
-    set save_from_ns [format %g [expr {($window_from - $envelope_span) * 1e9}]]
+    set save_from_ns [format %g [expr {($from - $envelope_span) * 1e9}]]
     set state [expr {$driving ? "driving" : "quiet"}]
     set head [deck_head "carrier and loop current at code $code, driver $state" $code $header $netlist \
         $top $fixture $vdd {{vdd}} {{vdd}} [expr {$driving ? {{vdd}} : 0}]]
@@ -124,7 +142,7 @@ proc trim::deck {code stop header netlist top fixture vdd name driving} {
 * Enabled from the operating point, the carrier starts from a kick of
 * 0.6 pC (about 0.7 V across the tank) near its settled amplitude.
 ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)
-
+$held
 .control
 set num_threads=1
 set wr_singlescale
@@ -137,6 +155,51 @@ wrdata $name.txt vd iloop
 }][expr {$oxide eq {} ? {} : "let oxide = 0\n[oxide_measure]"}][subst -nocommands {.endc
 .end
 }]
+}
+
+# An oscillating tank sits about 0.17 V above its operating point in common
+# mode, and the coupling capacitors carry that step into the core's gates and
+# the middle nodes of the bank and the loop MIMs, which settle through their
+# bias resistors for some 20 ns, and the carrier with them. A record that
+# starts with the tank held at its oscillating common mode (by .ic) and is
+# kicked at once is flat from about 5 ns. This run gives that common mode: the
+# code from its operating point, kicked at 1 ns, averaged from 5 to 10 ns.
+proc trim::prime {code prefix driving} {
+    variable setup
+    variable kick
+    variable kick_current
+    variable prime_stop
+    variable prime_from
+    dict with setup {}
+    set name ${prefix}_prime_c$code
+    set kick_ns [format %g [expr {$kick * 1e9}]]
+    set kick_top_ns [format %g [expr {$kick * 1e9 + 0.01}]]
+    set kick_end_ns [format %g [expr {$kick * 1e9 + 0.02}]]
+    set kick_ma [format %g [expr {$kick_current * 1e3}]]
+    set stop_ns [format %g [expr {$prime_stop * 1e9}]]
+    set from_ns [format %g [expr {$prime_from * 1e9}]]
+    set deck [deck_head "oscillating common mode of the tank at code $code" $code $header $netlist \
+        $top $fixture $vdd {{vdd}} {{vdd}} [expr {$driving ? {{vdd}} : 0}]][subst -nocommands {
+ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)
+
+.control
+set num_threads=1
+save xdut.xtx.outp xdut.xtx.outn
+tran 4p ${stop_ns}n ${from_ns}n 4p
+let cm = mean(v(xdut.xtx.outp) + v(xdut.xtx.outn)) / 2
+echo "tank_cm_v = \$&cm"
+.endc
+.end
+}]
+    ngspice $name $deck "priming code $code"
+    set log [file join $directory $name.log]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^tank_cm_v = (\S+)$} $text -> cm] || ![string is double -strict $cm]} {
+        error "code $code: no common mode in $log"
+    }
+    return $cm
 }
 
 # Oxides of the quiet driver, whose gates swing with the tank about their
@@ -210,11 +273,11 @@ proc trim::ngspice {name deck what} {
 }
 
 # one ngspice run of one code to the given time, as its waveform
-proc trim::run_code {code stop {prefix trim} {driving 1}} {
+proc trim::run_code {code stop {prefix trim} {driving 1} {cm {}}} {
     variable setup
     dict with setup {}
     set name ${prefix}_c$code[expr {$driving ? "" : "_quiet"}]
-    set wave_path [ngspice $name [deck $code $stop $header $netlist $top $fixture $vdd $name $driving] \
+    set wave_path [ngspice $name [deck $code $stop $header $netlist $top $fixture $vdd $name $driving $cm] \
         "at code $code"]
     measure::read_wave $wave_path {time vd iloop}
 }
@@ -239,10 +302,12 @@ proc trim::simulate {code} {
 }
 
 # loop current rms over whole carrier cycles of the carrier window
-proc trim::window_rms {wave} {
-    variable window_from
-    variable window_to
+proc trim::window_rms {wave {window_from {}} {window_to {}}} {
     variable hysteresis
+    if {$window_from eq {}} {
+        set window_from $::trim::window_from
+        set window_to $::trim::window_to
+    }
     set time [dict get $wave time]
     set edges [measure::within [measure::crossings $time [dict get $wave vd] 0.0 $hysteresis rise] \
         $window_from $window_to]
@@ -252,15 +317,17 @@ proc trim::window_rms {wave} {
 # Carrier frequency of one run. The carrier must be settled over the
 # window, in envelope and in frequency, because frequency moves with swing
 # and goes on settling after the envelope is flat.
-proc trim::carrier {wave} {
-    variable window_from
-    variable window_to
+proc trim::carrier {wave {window_from {}} {window_to {}}} {
     variable minimum_cycles
     variable minimum_half_cycles
     variable hysteresis
     variable envelope_span
     variable settled_pct
     variable drift_pct
+    if {$window_from eq {}} {
+        set window_from $::trim::window_from
+        set window_to $::trim::window_to
+    }
 
     set time [dict get $wave time]
     set vd [dict get $wave vd]

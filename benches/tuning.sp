@@ -22,21 +22,48 @@ vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig vbias 0 pesca_fixture
 
 * A kick of 0.6 pC (about 0.7 V across the tank) starts the carrier near its settled
-* amplitude. Its frequency still settles for about 12 ns under a flat envelope, so the
-* post measures from 15 ns and checks both.
-ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 1n 0 1.01n 60m 1.02n 0)
+* amplitude. An oscillating tank sits about 0.17 V above its operating point in common
+* mode, and the coupling capacitors would carry that step into the core's gates and the
+* middle nodes of the bank and the loop MIMs, which settle through their bias resistors
+* for some 20 ns. So each code starts with its tank held at the common mode that it
+* oscillates at (tank_cm, by .ic) and is kicked at once, and its carrier is flat from
+* about 5 ns; the post measures from 6 ns and checks both envelope and frequency.
+.param tank_cm=0
+.param kick_at=1e-9
+ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 {kick_at} 0 {kick_at+1e-11} 60m {kick_at+2e-11} 0)
+.ic v(xdut.xtx.outp)={tank_cm} v(xdut.xtx.outn)={tank_cm}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* The common mode at codes 0 and 63 from 10 ns runs started at the operating point
+* and kicked at 1 ns; between them it is interpolated over the code.
+foreach code 0 63
+  alterparam code = $code
+  alterparam kick_at = 1e-9
+  reset
+  op
+  let operating_cm = v(xdut.xtx.outp)
+  alterparam tank_cm = $&operating_cm
+  reset
+  save xdut.xtx.outp xdut.xtx.outn
+  tran 4p 10n 5n 4p
+  let oscillating_cm = mean(v(xdut.xtx.outp) + v(xdut.xtx.outn)) / 2
+  set tank_cm_c{$code} = "$&oscillating_cm"
+  destroy all
+end
+alterparam kick_at = 2e-11
+
 * carrier only
 foreach code 1 2 3 4 7 8 15 16 31 32
+  let code_cm = $tank_cm_c0 + ($tank_cm_c63 - $tank_cm_c0) * $code / 63
+  alterparam tank_cm = $&code_cm
   alterparam code = $code
   reset
   save xdut.xtx.outp xdut.xtx.outn
-  tran 4p 30n 14n 4p
+  tran 4p 18n 5n 4p
   let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
   wrdata tuning_c{$code}.txt vd
   destroy all
@@ -45,11 +72,13 @@ end
 * ends of the band, with four prescaler periods in a nominal run
 * Mismatch samples judge only the steps, so they skip the prescaler record.
 foreach code 0 63
+  let code_cm = $tank_cm_c0 + ($tank_cm_c63 - $tank_cm_c0) * $code / 63
+  alterparam tank_cm = $&code_cm
   alterparam code = $code
   reset
   if sampled
     save xdut.xtx.outp xdut.xtx.outn
-    tran 4p 30n 14n 4p
+    tran 4p 18n 5n 4p
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     wrdata tuning_c{$code}.txt vd
   else
@@ -61,7 +90,7 @@ foreach code 0 63
     save xdut.xtx.xbank.g0 xdut.xtx.xbank.g1 xdut.xtx.xbank.g2 xdut.xtx.xbank.g3 xdut.xtx.xbank.g4 xdut.xtx.xbank.g5
     save xdut.xtx.xdriver.sw2p xdut.xtx.xdriver.sw3p xdut.xtx.xdriver.sw4p xdut.xtx.xdriver.sw5p
     save xdut.xtx.xdriver.sw2n xdut.xtx.xdriver.sw3n xdut.xtx.xdriver.sw4n xdut.xtx.xdriver.sw5n
-    tran 4p 38n 4n 4p
+    tran 4p 38n 5n 4p
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     let vdiv = v(div)
     wrdata tuning_c{$code}.txt vd vdiv

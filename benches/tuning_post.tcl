@@ -2,9 +2,10 @@ source [file join [file dirname [file normalize [info script]]] .. tools pesca_m
 
 set codes {0 1 2 3 4 7 8 15 16 31 32 63}
 set divided_codes {0 63}
-set window_from 15e-9
-set window_to 30e-9
-set divide_from 5e-9
+# every code starts at its oscillating common mode and is flat from about 5 ns
+set window_from 6e-9
+set window_to 18e-9
+set divide_from 6e-9
 set minimum_cycles 20
 set minimum_half_cycles 8
 set minimum_divider_periods 3

@@ -482,14 +482,14 @@ proc tuning_frequency {code} {
     expr {2.6e9 / sqrt(1.0 + 0.0066 * $code)}
 }
 
-# records as the deck writes them: 14 to 30 ns, and 4 to 38 ns where the
+# records as the deck writes them: 5 to 18 ns, and 5 to 38 ns where the
 # prescaler is saved
 proc write_tuning {directory {division {0 16 63 16}} {ends {}}} {
     file mkdir $directory
     foreach code $::tuning_codes {
         set divided [dict exists $division $code]
-        set end [expr {[dict exists $ends $code] ? [dict get $ends $code] : ($divided ? 38e-9 : 30e-9)}]
-        set time [cases::grid [expr {$divided ? 4e-9 : 14e-9}] $end 10e-12]
+        set end [expr {[dict exists $ends $code] ? [dict get $ends $code] : ($divided ? 38e-9 : 18e-9)}]
+        set time [cases::grid 5e-9 $end 10e-12]
         set frequency [tuning_frequency $code]
         set names {time vd}
         set columns [list $time [cases::sine $time $frequency 0.9 0.1e-9]]
@@ -544,7 +544,7 @@ test tuning-4 {a missing code fails} -body {
 
 test tuning-5 {a truncated record fails} -body {
     set directory [file join $work tuning_truncated]
-    write_tuning $directory {0 16 63 16} {7 28e-9}
+    write_tuning $directory {0 16 63 16} {7 15e-9}
     post tuning_post.tcl $directory 1.8
 } -match glob -result {1 {*(truncated)*}}
 
@@ -570,7 +570,7 @@ test tuning-8 {a missing supply fails} -body {
 test tuning-9 {a code that does not oscillate leaves its figures unmeasured, and the top is still printed} -body {
     set directory [file join $work tuning_still]
     write_tuning $directory
-    set time [cases::grid 4e-9 38e-9 10e-12]
+    set time [cases::grid 5e-9 38e-9 10e-12]
     set flat [lmap value $time {expr {0.0}}]
     cases::write [file join $directory tuning_c63.txt] {time vd vdiv} [list $time $flat $flat]
     lassign [post tuning_post.tcl $directory 1.8] status output
@@ -599,10 +599,10 @@ test tuning-11 {a nominal run without the prescaler record fails} -body {
 test tuning-12 {a carrier still growing in the window fails} -body {
     set directory [file join $work tuning_growing]
     write_tuning $directory
-    set time [cases::grid 14e-9 30e-9 10e-12]
+    set time [cases::grid 5e-9 18e-9 10e-12]
     set frequency [tuning_frequency 8]
     set growing [lmap t $time value [cases::sine $time $frequency 0.9 0.1e-9] {
-        expr {$value * (1.0 + 0.05 * ($t - 14e-9) / 16e-9)}
+        expr {$value * (1.0 + 0.05 * ($t - 5e-9) / 13e-9)}
     }]
     cases::write [file join $directory tuning_c8.txt] {time vd} [list $time $growing]
     lassign [post tuning_post.tcl $directory 1.8] status output
@@ -613,11 +613,11 @@ test tuning-12 {a carrier still growing in the window fails} -body {
 test tuning-13 {a carrier whose frequency still moves in the window fails} -body {
     set directory [file join $work tuning_drifting]
     write_tuning $directory
-    set time [cases::grid 14e-9 30e-9 10e-12]
+    set time [cases::grid 5e-9 18e-9 10e-12]
     set frequency [tuning_frequency 8]
     set pi [expr {acos(-1.0)}]
     set drifting [lmap t $time {
-        expr {0.9 * sin(2.0 * $pi * $frequency * ($t - 0.002 * ($t - 30e-9) ** 2 / 32e-9))}
+        expr {0.9 * sin(2.0 * $pi * $frequency * ($t - 0.002 * ($t - 18e-9) ** 2 / 20e-9))}
     }]
     cases::write [file join $directory tuning_c8.txt] {time vd} [list $time $drifting]
     lassign [post tuning_post.tcl $directory 1.8] status output
