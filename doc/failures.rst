@@ -336,3 +336,16 @@ moved from 0.816 to 0.875 in the settled window, so the bench stopped. At slow t
 carrier_error from 0.1349 to 0.7093 %, over its 0.5 % limit, and at fast to 0.0165 % (CI run of
 835fa6c). signoff counts a run with no value as not caught, so the fault stands as a listed miss in
 signoff/pending; the bench's check of a settled envelope is kept as it is.
+
+Carrier records read before the coupled nodes settled
+-----------------------------------------------------
+
+The tuning and calibration benches started every code from the operating point with a kick at
+1 ns and measured from 15 to 30 ns. The oscillating tank sits about 0.17 V above its operating
+point in common mode, and the coupling capacitors carried that step into the core's gates and the
+off middle nodes of the bank and the loop MIMs, which settle through their bias resistors; the
+carrier settled with them, with a time constant of about 5 ns at slow. At code 32 the window read
+the carrier 0.018 % low at slow against a 40 to 60 ns window (scratch decks of 2026-12-24). Each
+code now starts with its tank held at its oscillating common mode, interpolated between codes 0
+and 63, and is flat from about 5 ns; a 6 to 18 ns window reads within 0.004 % of the settled
+carrier, and the records are 18 ns long (CI time).
