@@ -2,10 +2,12 @@ CI time
 =======
 
 The CI time is set by the transient benches of the whole transmitter, each run on one ngspice
-thread. The tuning and trim benches measure a settled carrier, so they start the transmitter
-enabled from its operating point and kick the tank with 0.6 pC at 1 ns, which brings the carrier
-near its settled amplitude at once. Only the keying bench simulates start-up, because its rise
-rows are timed from a 10 mV imbalance at the pin edge.
+thread. The tuning, calibration and trim benches measure a settled carrier, so they start the
+transmitter enabled from its operating point and kick the tank with 0.6 pC (about 0.7 V across
+it), which brings the carrier near its settled amplitude at once. The tuning and calibration
+benches also start each code with its tank held at the common mode that it oscillates at (below).
+Only the keying bench simulates start-up, because its rise rows are timed from a 10 mV imbalance at
+the pin edge.
 
 Records
 -------
@@ -17,16 +19,18 @@ Records
      - Record per run
      - Measuring window
    * - tuning
-     - 10 codes of 30 ns, codes 0 and 63 of 38 ns (30 ns in a mismatch sample), 4 ps step
-     - 15 to 30 ns, prescaler periods from 5 ns
+     - codes 0 and 63 primed for 10 ns each; then 10 codes of 18 ns and codes 0 and 63 of 38 ns
+       (18 ns in a mismatch sample), each from its oscillating common mode, 4 ps step
+     - 6 to 18 ns, prescaler periods from 6 ns
    * - trim
      - six or seven search runs of 30 ns with the driver quiet, and the found code again driving
        to 60 ns, 4 ps step
      - carrier 15 to 30 ns, loop current 45 to 60 ns
    * - calibration
-     - codes 0 and 2^k of 30 ns, one keyed run of 54 ns and, at the nominal corners only, codes 21
-       and 42 of 30 ns, 4 ps step; then the logic bench around the model in Icarus
-     - carrier 15 to 30 ns; the keyed run's whole envelope
+     - codes 0 and 63 primed for 10 ns each; codes 0 and 2^k of 18 ns from their oscillating common
+       mode, one keyed run of 54 ns and, at the nominal corners only, codes 21 and 42 of 18 ns, 4 ps
+       step; then the logic bench around the model in Icarus
+     - carrier 6 to 18 ns; the keyed run's whole envelope
    * - cosim
      - 0.98 us at a 5 ps maximum step
      - the two 8-cycle windows of the logic
@@ -55,16 +59,29 @@ Records
      - operating points and AC runs of the five broken loops
      - 100 kHz to 100 GHz
 
-After the kick the envelope is flat within 0.1 % from about 5 ns at tt and 14 ns at slow, but the
-carrier frequency still settles with a time constant of about 4 ns. At tt a window of 5 to 20 ns
-reads 0.08 % low, and one of 15 to 30 ns reads within 0.01 % of the settled value. Every window is
-therefore checked twice: the envelope must be flat within 3 % and the frequencies of the two halves
-must agree within 0.05 %, so a record that is too short fails. The loop current settles with a time
-constant of about 11 ns at tt, which is why only the final trim code runs to 60 ns, with the halves
-of its window agreeing within 0.1 %.
+An oscillating tank sits above its operating point in common mode, by about 0.17 V at slow and code
+32 (0.70 V at the operating point, 0.876 V oscillating), and the coupling capacitors carry that step
+into the core's coupled gates and the middle nodes of the bank and the loop MIMs, which then settle
+through their bias resistors. The carrier settles with them: from a kick at the operating point its
+frequency still moves with a time constant of about 4 ns at tt and 5 ns at slow after the envelope
+is flat. Against the 40 to 60 ns window of a 60 ns record at code 32, a window of 15 to 30 ns read
+the carrier 0.007 % low at tt, 0.018 % low at slow and 0.002 % low at fast (scratch decks of
+2026-12-24 on commit e7fba69).
+
+The tuning and calibration benches therefore first run codes 0 and 63 for 10 ns from the operating
+point, kicked at 1 ns, and take the tank's mean common mode from 5 to 10 ns. Every code then starts
+with its tank held by ``.ic`` at the common mode interpolated over the code between those two, and
+is kicked at 20 ps. Its carrier is flat from about 5 ns: at slow, a window of 6 to 18 ns read codes
+1, 16 and 32 within 0.004 % of a 25 to 40 ns window of the same record (scratch decks of
+2026-12-24). Every window is still checked twice: the envelope must be flat within 3 % and the
+frequencies of the two halves must agree within 0.05 %, so a record that is too short fails. The
+trim bench keeps the 30 ns records with a window of 15 to 30 ns. The loop current settles with a
+time constant of about 11 ns at tt, which is why only the final trim code runs to 60 ns, with the
+halves of its window agreeing within 0.1 %; the calibration bench's loop currents, which only the
+model's loop output uses, are read in its 6 to 18 ns window and are not settled.
 
 The prescaler starts from an arbitrary state and may count 17 in its first period after the kick.
-The division is counted from 5 ns on, over at least three periods. Mismatch samples judge only the
+The division is counted from 6 ns on, over at least three periods. Mismatch samples judge only the
 tuning steps, so their decks leave out the prescaler record (the deck reads ``MC_MM_SWITCH``) and
 their post prints no division (it reads ``SIGNOFF_SEED``). A mismatch sample of the calibration
 bench runs only what carrier_error_mismatch needs: it leaves out codes 21 and 42.
@@ -97,19 +114,27 @@ whole extraction, on the same commit and at tt (single-bench runs of 2026-12-24)
 
 The tuning, trim, calibration, drift and noise records then moved from a 2 ps to a 4 ps maximum
 step, which moves every frequency by about the same amount and leaves the steps as they were. The
-keying and cosim records stay at 5 ps. A cosim record at a 10 ps step read the carrier 0.17 % low
-and moved the second count from 36 to 37, while 5 ps moved the carrier by 0.04 % and left both
-counts as at 2 ps.
+keying and cosim records stay at 5 ps. Keying records at a 10 ps step took half the time, and their
+rise times and active power agreed with the 5 ps records within 3 % and fall_data within 6 %, but at
+fast they read on_off 2.5 dB higher (36.21 against 33.67 dB) and fall_enable 0.65 against 0.49 ns,
+and at slow on_off 0.45 dB higher (single-bench runs of 2026-12-24 on commit e7fba69, against the CI
+run of 835fa6c on the same circuits). A cosim record at a 10 ps step read the carrier 0.17 % low and
+moved the second count from 36 to 37, while 5 ps moved the carrier by 0.04 % and left both counts as
+at 2 ps.
 
 Whole run
 ---------
 
-The CI run of 2026-12-24 on commit 835fa6c (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
-timed by ``/usr/bin/time -v``) took 40 min 36 s of wall time and 217 CPU minutes (12944 s of user
-and 97 s of system time) on 8 cores. Its spec check of signoff/pesca.toml took 1919 s and ended
-OPEN, and its fault check took 442 s. The CPU minutes of each bench below are the spans of the
-files in its run folders, from the first file written to the last, each run on one ngspice thread
-while others shared the eight cores.
+The CI run of 2026-12-24 on commit 03d8944 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
+timed by ``/usr/bin/time -v``) took 22 min 26 s of wall time and 121 CPU minutes (7187 s of user
+and 76 s of system time) on 8 cores, and exited 0. Its spec check of signoff/pesca.toml took
+1099 s and ended OPEN, and its fault check took 197 s. signoff starts the runs in the order of the
+rows that first name their bench, so the keying runs, whose rows come after those of the tuning,
+calibration, trim and cosim benches, start when those runs have left a core free, and they set the
+end of the spec check. The CPU minutes of each bench below are the sums over its run folders of
+the span from the first file written to the last, each run on one ngspice thread while others
+shared the eight cores; the cosim run's folder is written when the spec check starts, so its CPU
+minutes and start come from the process table, sampled every 15 s while the run went on.
 
 .. list-table::
    :header-rows: 1
@@ -119,68 +144,63 @@ while others shared the eight cores.
      - CPU minutes
      - Start and end in the spec check (min)
    * - tuning
-     - 3 corners and 3 x 5 mismatch samples, about 3.6 min each
-     - 65
-     - 0.6 to 11.5
+     - 3 corners and 3 x 5 mismatch samples, 1.6 to 2.2 min each
+     - 33
+     - 0.4 to 5.8
    * - calibration
      - 3 corners and 3 x 5 mismatch samples
-     - 61
-     - 7.6 to 17.8
-   * - keying
-     - 3 corners, 13.5 to 14.8 min each
-     - 43
-     - 17.4 to 32.5
-   * - cosim
-     - tt
-     - 27
-     - 0.0 to 26.8
+     - 33
+     - 3.9 to 9.4
    * - trim
      - 3 corners
-     - 9
-     - 14.5 to 17.9
+     - 6
+     - 7.7 to 9.9
+   * - cosim
+     - tt
+     - 7
+     - 7.7 to 14.9
+   * - keying
+     - 3 corners, 8.2 to 9.3 min each
+     - 27
+     - 9.3 to 18.7
    * - noise, drift and wake
      - 3 corners each
-     - 10
-     - 17.8 to 21.1
+     - 6
+     - 9.6 to 11.7
    * - flow
      - once (OpenROAD on two cores, both Liberty corners)
-     - 3
-     - 17.8 to 20.6
+     - 2
+     - 9.4 to 11.6
    * - bias, prescaler_bias and prescaler_loop
      - 3 corners each
      - 2
-     - 20.6 to 21.5
+     - 11.5 to 12.0
    * - idle and reset
      - fast; once
      - under 0.1
      -
    * - the three planted faults of signoff/pesca.toml
      - the bank fault rebuilds the layout and runs the calibration bench at three corners
-     - 7 of wall time
+     - 3.3 of wall time
      -
    * - drawn blocks (DRC, LVS, extraction, their benches and the bank's planted fault)
      - once each
      - about 1 of wall time
      -
 
-The CI run of the same day on commit 4d147cf, which lists the bank fault's miss in
-signoff/pending and changes no circuit or bench, took 40 min 45 s of wall time and 221 CPU minutes
-(13137 s of user and 97 s of system time), wrote a spec/values.csv identical to that of 835fa6c,
-and ended with SIGNOFF OPEN for signoff/pesca.toml (spec check 1924 s, faults 424 s) and SIGNOFF
-PASS for both drawn blocks.
-
-Against the CI run of commit ffdfbb8 (146 CPU minutes, 28 min 20 s), every transient record is
-slower: a tuning run takes about 3.6 min against 2.4 to 2.7 min, and one 30 ns tuning code took
-20.6 s of CPU at tt with nothing else running on this machine. The gate resistance is not the
-cause: the same code with the four series resistors removed took 22.9 s and 7520 time points, as
-with them. The circuit holds more devices (the quiet search's compensation, vmid and its
-inverters, the driver's own gate line and key). The cosim run took 27 min against 8. The keying
-runs start after the tuning and calibration runs and set the end of the spec check.
+The CI run of the same day on commit e7fba69, with the same circuits and the earlier records
+(every code from its operating point, 30 ns, window 15 to 30 ns), took 28 min 15 s of wall time and
+142 CPU minutes (8471 s of user and 79 s of system time), spec check 1394 s and faults 250 s,
+while short scratch decks ran beside it on the same machine. Its tuning runs took 2.3 to 2.5 CPU
+minutes each (process table), and its keying runs started at 13.6 min. The runs of commits
+835fa6c and 4d147cf on the same circuits and records had taken 40 min 36 s and 217 CPU minutes,
+and 40 min 45 s and 221 CPU minutes, with tuning runs of about 3.6 min; what else ran on the
+machine then was not recorded, and the difference was not traced further. On a machine with 2
+cores, 121 CPU minutes come to about 61 minutes of wall time.
 
 The record that the tuning and calibration benches both need (codes 0 and 2^k) is still made by
-each of them: signoff names every figure by the bench that prints it, and the rows of both benches
-are locked, so one bench cannot print the other's figures. The CI run is therefore over the aim of
-30 minutes and 180 CPU minutes, and signoff/pending lists it.
+each of them: signoff names every figure by the bench that prints it, benches share no results,
+and the rows of both benches are locked, so one bench cannot print the other's figures.
 
 Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
 minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and
