@@ -42,10 +42,11 @@ are the other combinations that its ranges allow, and they are run outside CI by
 Runs
 ----
 
-The tuning figures below come from ``make crossings CROSSING_BENCHES=tuning`` of 2026-12-24 on the
-design of the README's CI run, with the pairs' computed gate resistance in the joined netlist, the
-4.8 um fixed MIM of the bank, vmid and the quiet search's compensation. The core and the bank are
-extracted with their fingers joined, as in CI. The keying, trim and idle tables further down come
+The tuning figures below come from ``make crossings CROSSING_BENCHES=tuning`` of 2026-12-24 on
+commit 03d8944, the design and benches of the README's CI run, with the pairs' computed gate
+resistance in the joined netlist, the 4.8 um fixed MIM of the bank, vmid and the quiet search's
+compensation, and each code started at its oscillating common mode (CI time). The core and the
+bank are extracted with their fingers joined, as in CI. The keying, trim and idle tables further down come
 from ``make crossings`` on commit ffdfbb8, before these changes, and were not run again on the
 current design.
 
@@ -66,55 +67,55 @@ Tuning
      - Driver oxide, code 0 (V)
      - Driver oxide, code 63 (V)
    * - ss_cold_low_passives
-     - 2.6564
+     - 2.6561
      - 2.3661
-     - 0.250
+     - 0.249
      - 0.192
      - 16
-     - 1.555
-     - 1.645
-     - 1.671
+     - 1.415
+     - 1.643
+     - 1.666
      - 1.639
    * - ff_low_vdd_hot
-     - 2.5747
+     - 2.5745
      - 2.2625
      - 0.245
-     - 0.174
+     - 0.173
      - 16
-     - 1.500
-     - 1.640
-     - 1.665
+     - 1.426
+     - 1.639
+     - 1.660
      - 1.639
    * - ff_cold_high_passives
      - 2.5793
-     - 2.1963
+     - 2.1964
      - 0.309
-     - 0.223
+     - 0.222
      - 16
-     - 1.876
-     - 2.010
-     - 2.018
+     - 1.756
+     - 2.008
+     - 2.008
      - 1.996
    * - ss_hot
-     - 2.5931
+     - 2.5929
      - 2.2699
      - 0.253
-     - 0.185
+     - 0.184
      - 16
-     - 1.547
-     - 1.645
-     - 1.680
+     - 1.425
      - 1.643
+     - 1.672
+     - 1.642
    * - ff_hot_high_passives
      - 2.5442
-     - 2.1737
+     - 2.1738
      - 0.305
      - 0.202
      - 16
-     - 1.522
+     - 1.443
      - 1.641
-     - 1.674
-     - 1.640
+     - 1.668
+     - 1.639
 
 The limits are at least 2.5235 GHz for the top, at most 2.3765 GHz for the bottom and at most
 0.4 % for a step. The top at ff_hot_high_passives has 0.82 % of margin, the least of any corner:
@@ -122,9 +123,12 @@ high MIM and the hot, low supply together lower the whole band. The bottom at ss
 has 0.44 %, because low MIM lifts the band. The bank's fixed MIM of 4.8 um, which followed a first cut of
 4.2 um (Design failures), leaves these two margins; no other size was run at the crossings.
 
-The oxide row misses at ff_cold_high_passives: 2.018 V in the driver at code 0 and 2.010 V in the
+The oxide row misses at ff_cold_high_passives: 2.008 V in the driver at code 0 and 2.008 V in the
 bank at code 63, where every bank switch is on with its gate at vdd. The bank's off switches stay
-at or under 1.876 V with their middle nodes at vmid. signoff/pending lists the row.
+at or under 1.756 V with their middle nodes at vmid. signoff/pending lists the row. The run of the
+same day with every code started from its operating point had read 2.018, 2.010 and 1.876 V: its
+records, saved from 4 ns, still held the off middle nodes and the coupled gates settling from the
+tank's common-mode step (CI time), and the settled records no longer do.
 
 Keying (commit ffdfbb8, not rerun)
 ----------------------------------

@@ -225,7 +225,7 @@ The characteristics below are given at the specification's three corners.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of 2026-12-24 on commit 835fa6c (``bash .ci/run`` in a
+Every figure below comes from the CI run of 2026-12-24 on commit 03d8944 (``bash .ci/run`` in a
 clean clone), as ``signoff run`` printed them and its run folders hold them. Its spec check ended
 OPEN with every failure listed in signoff/pending. Every transistor figure is from the whole
 transmitter in ngspice with the oscillator core and the capacitor bank extracted from their
@@ -251,20 +251,20 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - Run
    * - Highest carrier (GHz), tuning_top
      - code 0
-     - 2.6058
-     - 2.5821
-     - 2.5994
+     - 2.6055
+     - 2.5822
+     - 2.5992
      - at least 2.5235
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Lowest carrier (GHz), tuning_bottom
      - code 63
      - 2.2801
-     - 2.1764
+     - 2.1767
      - 2.3470
      - at most 2.3765
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Largest step between adjacent codes (%), step_max
      - adjacent pairs among codes 0 to 4, 7 and 8, 15 and 16, 31 and 32
      - 0.254
@@ -272,31 +272,31 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.200
      - at most 0.4
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Smallest step between adjacent codes (%), step_min
      - as step_max, signed along the code
-     - 0.182
-     - 0.248
-     - 0.111
+     - 0.181
+     - 0.243
+     - 0.109
      - at least 0
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Largest step with mismatch (%), step_max_mismatch
      - worst of 5 mismatch samples
-     - 0.259
-     - 0.356
+     - 0.258
+     - 0.357
      - 0.201
      - at most 0.4
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Smallest step with mismatch (%), step_min_mismatch
      - worst of 5 mismatch samples
-     - 0.177
-     - 0.247
-     - 0.105
+     - 0.176
+     - 0.243
+     - 0.104
      - at least 0
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Prescaler division, divide_min and divide_max
      - codes 0 and 63
      - 16
@@ -304,23 +304,23 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 16
      - exactly 16
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Carrier error after calibration (%), carrier_error
      - 2.45 GHz, target 1225, 256-cycle window
-     - 0.0330
-     - 0.1349
-     - 0.0274
+     - 0.0343
+     - 0.1473
+     - 0.0263
      - at most 0.5
      - model fitted to the extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Carrier error after calibration with mismatch (%), carrier_error_mismatch
      - worst of 5 mismatch samples, each fitted on its own
-     - 0.1161
-     - 0.1983
-     - 0.1196
+     - 0.1146
+     - 0.1865
+     - 0.1180
      - at most 0.5
      - model fitted to the extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Calibration time (us), calibration_time
      - from the rise of en to done, 256-cycle window
      - 49.243
@@ -328,15 +328,15 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 49.243
      - at most 60
      - model and pesca_cal RTL
-     - CI 835fa6c
+     - CI 03d8944
    * - Model against transistors (%), model_agreement
      - frequency at codes 21 and 42, which the fit does not use
-     - 0.0871
-     - 0.0382
-     - 0.0195
+     - 0.0882
+     - 0.0421
+     - 0.0199
      - at most 0.5
      - model and extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Failed checks of the logic bench, logic_bench
      - every case of the bench around the model
      - 0
@@ -344,7 +344,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0
      - 0
      - model and pesca_cal RTL
-     - CI 835fa6c
+     - CI 03d8944
    * - Checks of the logic bench, logic_bench_checks
      - as logic_bench
      - 124
@@ -352,7 +352,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 124
      - at least 7
      - model and pesca_cal RTL
-     - CI 835fa6c
+     - CI 03d8944
    * - Carrier error at the code found on transistors (%), carrier_on_transistors
      - 2.45 GHz, code searched with the driver quiet, carrier read with it driving
      - 0.0558 (code 28)
@@ -360,7 +360,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.0225 (code 35)
      - at most 0.5
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Quiet against driving carrier at the found code (%), search_offset
      - as carrier_on_transistors
      - 0.0448
@@ -368,7 +368,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.0075
      - at most 0.1 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Loop current during the search below the keyed level (dB), search_quiet
      - largest trial code against the found code driving
      - 56.09
@@ -376,7 +376,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 55.99
      - at least 40 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Search decisions right, closed_loop
      - two steps of pesca_cal through d_cosim, 8-cycle window
      - 2
@@ -384,7 +384,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      -
      - at least 2
      - extracted core and bank, pesca_cal RTL
-     - CI 835fa6c
+     - CI 03d8944
    * - Loop current (mA rms), loop_current
      - at the code found on transistors
      -
@@ -392,7 +392,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      -
      - at least 4
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Rise after enable (ns), rise_enable
      - code 63, tank envelope to 90 % from a 10 mV differential imbalance
      - 3.96
@@ -400,7 +400,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 3.25
      - at most 40
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Loop rise at done (ns), rise_done
      - code 63, loop envelope to 90 % from the drive edge at done
      - 5.51
@@ -408,7 +408,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 3.44
      - at most 40 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Rise after data (ns), rise_data
      - code 63, loop envelope to 90 %
      - 5.91
@@ -416,7 +416,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 4.89
      - at most 40
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Fall after data (ns), fall_data
      - code 63, envelope down 20 dB
      - 0.59
@@ -424,7 +424,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.64
      - at most 40
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Fall after enable (ns), fall_enable
      - as fall_data
      - 0.70
@@ -432,7 +432,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.49
      - at most 40
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Loop current on/off ratio (dB), on_off
      - code 63, 2 Mb/s, whole bits with their ring-down
      - 34.74
@@ -440,7 +440,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 33.67
      - at least 30
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Active power (mW), active_power
      - code 63, keyed on, from vdd with the iref source
      - 10.36
@@ -448,7 +448,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      -
      - at most 35
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Disabled supply current (uA), idle_current
      - en low, code 0, from vdd with the iref source
      -
@@ -456,15 +456,15 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 1.93
      - at most 5
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Largest gate-oxide voltage (V), oxide
      - codes 0 and 63, driver keyed, bank, core and driver
-     - 1.860
-     - 1.688
+     - 1.853
+     - 1.674
      - 1.998
      - at most 1.98 (project), missed at fast
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Largest gate-oxide voltage during the search (V), search_oxide
      - quiet driver and its clamps
      - 1.801
@@ -472,7 +472,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 1.981
      - at most 1.98 (project), missed at fast
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Off middle nodes against vmid at the first window (mV), wake_offset
      - 190 ns after enable
      - 2.32
@@ -480,7 +480,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 1.16
      - at most 10 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Bias settled from either rail (mV), bias_startup
      - code 32, 30 ns after enable
      - 1.25
@@ -488,7 +488,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.27
      - at most 10 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Tail headroom, Vds less Vdsat (mV), tail_headroom
      - code 32, oscillating
      - 364
@@ -496,7 +496,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 547
      - at least 50 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Oscillator tail current (mA), osc_tail
      - code 32, oscillating
      - 1.90
@@ -504,7 +504,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 2.11
      - 1.6 to 2.4 (project)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Prescaler input stages settled from either rail (mV), prescaler_startup
      - 30 ns after enable
      - 0.0035
@@ -512,7 +512,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.0005
      - at most 10 (project)
      - schematic prescaler
-     - CI 835fa6c
+     - CI 03d8944
    * - Prescaler input stages' phase margin (degrees), prescaler_phase_margin
      - worst of five loops, each broken at its gate
      - 68.8
@@ -520,7 +520,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 78.3
      - at least 45 (project)
      - schematic prescaler
-     - CI 835fa6c
+     - CI 03d8944
    * - Phase noise (dBc/Hz), phase_noise
      - 1 MHz offset, code 32, estimate from .noise
      - -114.6
@@ -528,7 +528,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - -114.2
      - at most -100 (stretch)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Carrier drift (%), drift
      - 0 to 70 C, code 32
      - 0.90
@@ -536,7 +536,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 1.49
      - at most 0.3 (stretch)
      - extracted core and bank
-     - CI 835fa6c
+     - CI 03d8944
    * - Area (um2), core_area and bank_area
      - oscillator core, capacitor bank
      - 10462, 12635
@@ -544,7 +544,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      -
      - none
      - drawn layout
-     - CI 835fa6c
+     - CI 03d8944
 
 Every row is met except the two oxide rows at fast and the drift stretch row. A switch that is on
 holds its gate at vdd, 1.98 V at fast, and the carrier's ripple takes its channel up to about
@@ -570,23 +570,23 @@ derate.
    * - Routing violations, route_violations
      - 0
      - 0
-     - CI 835fa6c
+     - CI 03d8944
    * - Setup and hold slack at the slow Liberty corner (ns)
      - 2.172, 0.302
      - at least 0
-     - CI 835fa6c
+     - CI 03d8944
    * - Setup and hold slack at the fast Liberty corner (ns)
      - 4.431, 0.085
      - at least 0
-     - CI 835fa6c
+     - CI 03d8944
    * - Flip-flops
      - 78
      -
-     - CI 835fa6c
+     - CI 03d8944
    * - Unknown output bits after reset, reset_unknowns, with 10 bits checked
      - 0
      - 0
-     - CI 835fa6c
+     - CI 03d8944
 
 The reference clock is constrained at 32 MHz and div at 5.5 ns, the period of a 2.9 GHz carrier
 divided by 16. Calibration logic flow gives the constraints.
@@ -673,10 +673,10 @@ start and finish. The window sets the calibration time against the count's resol
      - 2.6
 
 The table is computed from the cycle counts of the logic and a 32 MHz reference. The 256-cycle
-window counts in steps finer than the bank's typical step (0.149 to 0.260 % at tt) and is the
+window counts in steps finer than the bank's steps (0.181 to 0.254 % at tt) and is the
 setting for a normal wake-up. The logic bench around the model measured 49.243 us from the rise of
-en to done at every corner, and a carrier error of at most 0.046 % at the nominal corners and
-0.130 % over the mismatch samples (Electrical characteristics). The bench also runs each of the
+en to done at every corner, and a carrier error of at most 0.1473 % at the nominal corners and
+0.1865 % over the mismatch samples (Electrical characteristics). The bench also runs each of the
 other window settings to done, and checks their time and that each ends on the code nearest its
 target within one count; their carrier error grows with the coarser count and is not a row of the
 specification. The 8-cycle window serves the closed-loop run of the logic on
@@ -685,7 +685,7 @@ the transistor transmitter (the closed_loop row).
 Curves
 ------
 
-Both curves come from the run folders of the CI run of 2026-12-24 on commit 835fa6c, the run of
+Both curves come from the run folders of the CI run of 2026-12-24 on commit 03d8944, the run of
 the table above.
 
 .. figure:: pesca_tuning.png
@@ -696,7 +696,7 @@ the table above.
    from the parameters that the calibration bench fitted at tt in the same run (L = 5.2 nH,
    R = 17.38 ohm). The line passes through the tt points at codes 0 and 2^k, which the fit uses,
    lies within 0.09 % of the transistors at codes 21 and 42 (model_agreement) and 0.22 % above
-   them at code 63 (2.2852 GHz against 2.2801 GHz).
+   them at code 63 (2.2853 GHz against 2.2801 GHz).
 
 .. figure:: pesca_keying.png
 

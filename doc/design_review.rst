@@ -307,10 +307,11 @@ which the driver gets a key of its own. Their findings that belong to the quiet 
 resistance, the oxide stress and the keying margin follow. R35 and R36 (the FSK tones and the warm
 start) belong to the modes that come later and stand in signoff/pending under fsk_mode.
 
-Figures marked CI come from the CI run of 2026-12-24 on commit 835fa6c; the others
-come from single-bench runs of the same day on the same design (``signoff sim`` at one corner and
-the codes given), from ``make crossings CROSSING_BENCHES=tuning``, or from scratch decks of the trim
-bench's runs (Design failures).
+Figures marked CI come from the CI run of 2026-12-24 on commit 03d8944, whose circuits are those
+of commit 835fa6c and whose tuning and calibration records start each code at its oscillating
+common mode (CI time); the others come from single-bench runs of the same day on the same design
+(``signoff sim`` at one corner and the codes given), from ``make crossings CROSSING_BENCHES=tuning``
+on commit 03d8944, or from scratch decks of the trim bench's runs (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -354,10 +355,11 @@ bench's runs (Design failures).
        about 3 kohm, switched off with en. They are back within 2.4 mV of vmid when the first
        window opens (wake_offset at slow).
      - oxide (tuning, fast), wake_offset, and the crossings
-     - Open. The off switches of the bank stay at or under 1.88 V at every crossing, but at
+     - Open. The off switches of the bank stay at or under 1.76 V at every crossing, but at
        code 63 every switch is on with its gate at vdd and the carrier's ripple takes its channel
-       below vss: oxide reads 1.9983 V at fast (CI), and the driver reads 2.018 V at code 0 at
-       ff_cold_high_passives. Listed in signoff/pending with its figures.
+       below vss: oxide reads 1.9982 V at fast (CI), and at ff_cold_high_passives the driver reads
+       2.008 V at code 0 and the bank 2.008 V at code 63. Listed in signoff/pending with its
+       figures.
    * - R29
      - on_off has 0.4 dB of margin at slow and code 63; loop current rings down through a series
        circuit of about 25 ohm.
@@ -414,11 +416,13 @@ bench's runs (Design failures).
      - CI is at its limits, 146 to 162 CPU minutes and 28 to 32 min.
      - serious
      - The trim bench runs each trial code once, quiet, from a kicked operating point, and only
-       the found code again driving. The sharing of one record between the tuning and the
-       calibration benches is not built: signoff gives each bench's figures under its own name,
-       and both names are locked rows.
+       the found code again driving. The tuning and calibration benches start every code with
+       its tank held at its oscillating common mode, from codes 0 and 63 primed for 10 ns, and
+       read it in 18 ns records in place of 30 ns. The sharing of one record between the tuning
+       and the calibration benches is not built: signoff gives each bench's figures under its own
+       name, benches share no results, and both names are locked rows.
      - the CPU minutes of every clean-clone run (CI time)
-     - Open, listed as ci_time in signoff/pending with the figures of the last run.
+     - Met: 22 min 26 s of wall time and 121 CPU minutes on 8 cores (CI).
    * - R38
      - With the loop quiet until done, rise_enable read on the loop would read the whole search.
      - serious

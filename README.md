@@ -35,11 +35,10 @@ characteristics, the calibration procedure and the curves.
 ## Results
 
 The table comes from spec/table.md and the run folders of the CI run of 2026-12-24 on commit
-835fa6c (`bash .ci/run` in a clean clone with an empty HOME, 40 min 36 s of wall time and 217 CPU
-minutes on 8 cores). Its spec check of signoff/pesca.toml ended OPEN, every failure listed in
-signoff/pending, and its fault check failed on one planted fault (below), which signoff/pending now
-lists; both drawn blocks ended with SIGNOFF PASS. The CI run of commit 4d147cf, which lists it,
-wrote the same figures and ended with SIGNOFF OPEN for signoff/pesca.toml (CI time).
+03d8944 (`bash .ci/run` in a clean clone with an empty HOME, 22 min 26 s of wall time and 121 CPU
+minutes on 8 cores). Its spec check of signoff/pesca.toml and its fault check ended OPEN, every
+failure and the one planted fault that was not caught (below) listed in signoff/pending, and both
+drawn blocks ended with SIGNOFF PASS (CI time).
 The oscillator core and the capacitor bank are simulated as extracted layouts with the parallel
 fingers of each transistor joined and the computed gate resistance of the core's pairs in series
 with their gates (Gate resistance), and the keying circuit, the driver, the prescaler and the kit
@@ -50,17 +49,17 @@ at each corner and sample by the calibration bench.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| tuning_top | at least 2.5235 GHz | 2.6058 | 2.5821 | 2.5994 | extracted | met |
-| tuning_bottom | at most 2.3765 GHz | 2.2801 | 2.1764 | 2.3470 | extracted | met |
+| tuning_top | at least 2.5235 GHz | 2.6055 | 2.5822 | 2.5992 | extracted | met |
+| tuning_bottom | at most 2.3765 GHz | 2.2801 | 2.1767 | 2.3470 | extracted | met |
 | step_max | at most 0.4 % | 0.254 | 0.352 | 0.200 | extracted | met |
-| step_min | at least 0 % | 0.182 | 0.248 | 0.111 | extracted | met |
-| step_max_mismatch | at most 0.4 % | 0.259 | 0.356 | 0.201 | extracted | met, 5 samples each |
-| step_min_mismatch | at least 0 % | 0.177 | 0.247 | 0.105 | extracted | met, 5 samples each |
+| step_min | at least 0 % | 0.181 | 0.243 | 0.109 | extracted | met |
+| step_max_mismatch | at most 0.4 % | 0.258 | 0.357 | 0.201 | extracted | met, 5 samples each |
+| step_min_mismatch | at least 0 % | 0.176 | 0.243 | 0.104 | extracted | met, 5 samples each |
 | divide_min, divide_max | 16 | 16 | 16 | 16 | extracted | met |
-| carrier_error | at most 0.5 % | 0.0330 | 0.1349 | 0.0274 | model | met |
-| carrier_error_mismatch | at most 0.5 % | 0.1161 | 0.1983 | 0.1196 | model | met, 5 samples each |
+| carrier_error | at most 0.5 % | 0.0343 | 0.1473 | 0.0263 | model | met |
+| carrier_error_mismatch | at most 0.5 % | 0.1146 | 0.1865 | 0.1180 | model | met, 5 samples each |
 | calibration_time | at most 60 us | 49.243 | 49.243 | 49.243 | model | met |
-| model_agreement | at most 0.5 % | 0.0871 | 0.0382 | 0.0195 | model and extracted | met, codes 21 and 42 |
+| model_agreement | at most 0.5 % | 0.0882 | 0.0421 | 0.0199 | model and extracted | met, codes 21 and 42 |
 | logic_bench | 0 failures | 0 of 124 | 0 of 124 | 0 of 124 | model and RTL | met |
 | logic_bench_checks | at least 7 | 124 | 124 | 124 | model and RTL | met |
 | carrier_on_transistors | at most 0.5 % | 0.0558 (code 28) | 0.1998 (code 18) | 0.0225 (code 35) | extracted | met, searched with the driver quiet |
@@ -82,7 +81,7 @@ at each corner and sample by the calibration bench.
 | search_quiet (project) | at least 40 dB | 56.09 | 55.27 | 55.99 | extracted | met |
 | search_offset (project) | at most 0.1 % | 0.0448 | 0.0492 | 0.0075 | extracted | met |
 | search_oxide (project) | at most 1.98 V | 1.8012 | 1.6211 | 1.9812 | extracted | missed at fast, listed in signoff/pending |
-| oxide (project) | at most 1.98 V | 1.8604 | 1.6879 | 1.9983 | extracted | missed at fast, listed in signoff/pending |
+| oxide (project) | at most 1.98 V | 1.8527 | 1.6740 | 1.9982 | extracted | missed at fast, listed in signoff/pending |
 | wake_offset (project) | at most 10 mV | 2.32 | 2.36 | 1.16 | extracted | met |
 | bias_startup (project) | at most 10 mV | 1.25 | 2.51 | 0.27 | extracted | met |
 | tail_headroom (project) | at least 50 mV | 364 | 262 | 547 | extracted | met |
@@ -98,7 +97,7 @@ simulation that no corner bears on, so their figures stand in one column. Of the
 faults of signoff/pesca.toml, two were caught in the same run: the diode branch switch of the
 reference with the wrong polarity (idle_current 402.1 uA at fast) and the code register without its
 reset (reset_unknowns 6). The third, bank bit 4's switches gated from the first driver inverter,
-moved carrier_error at slow from 0.1349 to 0.7093 %, but at tt the faulty bank's carrier did not
+moved carrier_error at slow from 0.1473 to 0.7149 %, but at tt the faulty bank's carrier did not
 settle in the calibration bench's keyed run, the bench stopped with that error, and signoff counts
 a run with no value as not caught; it stays in as a listed miss in signoff/pending. The drawn
 blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry steps of the bank
@@ -200,11 +199,11 @@ than 2 um (`plates` at the top of the script), so that every carry step stays ne
 | step from code 0 to 1, differential | 3.59 fF | 4.48 fF | 2.82 fF |
 | span from code 0 to 63, differential | 219 fF | 273 fF | 173 fF |
 
-The figures come from benches/bank.sp in the CI run of commit 835fa6c (the bank's own
+The figures come from benches/bank.sp in the CI run of commit 03d8944 (the bank's own
 configuration, an AC run of the extracted bank alone). The bank takes 12,635 um2 and the core
 10,462 um2 (the bank_area and core_area rows of the same run, each the bounding box of the drawn
 cell).
 
 The extracted core and bank carry their wiring in place of the schematic's estimated wire loads.
-With them the band of the transmitter is 2.6058 to 2.2801 GHz at tt in the CI run of commit
-835fa6c, and it holds 2.45 GHz with at least 3 % on either side at every corner (Results).
+With them the band of the transmitter is 2.6055 to 2.2801 GHz at tt in the CI run of commit
+03d8944, and it holds 2.45 GHz with at least 3 % on either side at every corner (Results).
