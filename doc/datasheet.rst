@@ -547,11 +547,16 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - CI 03d8944
 
 Every row is met except the two oxide rows at fast and the drift stretch row. A switch that is on
-holds its gate at vdd, 1.98 V at fast, and the carrier's ripple takes its channel up to about
-20 mV below vss, so the oxide rows miss by up to 18 mV (Design review, R28); the calibration at
-every wake-up removes the drift. At the code that the quiet search finds at slow, code 18, the
-on/off ratio is 33.87 dB (a single-bench keying run of the same day, outside CI). The crossings of
-process, supply, temperature and passives beyond these corners are given in Crossings.
+holds its gate at vdd, 1.98 V at fast, and the carrier's ripple takes its channel up to about 20 mV
+below vss, so the oxide rows miss by up to 18 mV (Design review, R28); the calibration at every
+wake-up removes the drift. At the codes that the quiet search finds (code 28 at tt, 18 at slow and
+35 at fast) the keying bench reads an on/off ratio of 33.35, 33.87 and 34.64 dB, a loop rise at done
+of 5.37, 8.01 and 3.20 ns, and a tank rise after enable of 5.42, 19.76 and 3.10 ns (single-bench
+keying runs of 2026-12-25 on commit 4b31584, outside CI). At slow and code 18 the tank grows to
+about 84 % of its level within 8 ns of enable and then creeps up over some 30 ns more, like the
+carrier records that start from the tank's common-mode step (CI time); its nodes were not traced in
+this run. At code 63, where every bank switch is on, it rises in 7.53 ns. The crossings of process,
+supply, temperature and passives beyond these corners are given in Crossings.
 
 Calibration logic
 ~~~~~~~~~~~~~~~~~

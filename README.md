@@ -105,11 +105,16 @@ blocks' own configurations ended with SIGNOFF PASS: DRC, LVS, the carry steps of
 which LVS catches.
 
 The search runs with the driver quiet and the loop clamped, and the carrier is read with the driver
-driving at the code that search found. The on/off ratio at the code that the quiet search finds at
-slow, code 18, is 33.87 dB (a single-bench keying run of the same day, outside CI). The oxide rows
-miss at fast by up to 18 mV: a switch that is on holds its gate at vdd, 1.98 V at fast, and the
-carrier's ripple takes its channel below vss (Design review, R28). The crossings of process,
-supply, temperature and passives beyond these corners are given in Crossings.
+driving at the code that search found. At the codes that the quiet search finds (code 28 at tt, 18
+at slow and 35 at fast) the keying bench reads an on/off ratio of 33.35, 33.87 and 34.64 dB, a loop
+rise at done of 5.37, 8.01 and 3.20 ns, and a tank rise after enable of 5.42, 19.76 and 3.10 ns
+(single-bench keying runs of 2026-12-25 on commit 4b31584, outside CI). At slow and code 18 the tank
+grows to about 84 % of its level within 8 ns of enable and then creeps up over some 30 ns more, like
+the carrier records that start from the tank's common-mode step (CI time); its nodes were not traced
+in this run. At code 63, where every bank switch is on, it rises in 7.53 ns. The oxide rows miss at
+fast by up to 18 mV: a switch that is on holds its gate at vdd, 1.98 V at fast, and the carrier's
+ripple takes its channel below vss (Design review, R28). The crossings of process, supply,
+temperature and passives beyond these corners are given in Crossings.
 
 ## Commands
 
