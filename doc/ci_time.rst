@@ -188,6 +188,10 @@ minutes and start come from the process table, sampled every 15 s while the run 
      - about 1 of wall time
      -
 
+The CI run of the same day on commit 4b31584, which changes only documents, took 21 min 58 s of
+wall time and 118 CPU minutes (7032 s of user and 75 s of system time), spec check 1073 s and
+faults 200 s, exited 0 and wrote a spec/values.csv identical to that of 03d8944.
+
 The CI run of the same day on commit e7fba69, with the same circuits and the earlier records
 (every code from its operating point, 30 ns, window 15 to 30 ns), took 28 min 15 s of wall time and
 142 CPU minutes (8471 s of user and 79 s of system time), spec check 1394 s and faults 250 s,
