@@ -205,6 +205,7 @@ cores, 121 CPU minutes come to about 61 minutes of wall time.
 The record that the tuning and calibration benches both need (codes 0 and 2^k) is still made by
 each of them: signoff names every figure by the bench that prints it, benches share no results,
 and the rows of both benches are locked, so one bench cannot print the other's figures.
+signoff/pending lists it as shared_record.
 
 Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
 minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and

@@ -422,7 +422,8 @@ on commit 03d8944, or from scratch decks of the trim bench's runs (Design failur
        and the calibration benches is not built: signoff gives each bench's figures under its own
        name, benches share no results, and both names are locked rows.
      - the CPU minutes of every clean-clone run (CI time)
-     - Met: 22 min 26 s of wall time and 121 CPU minutes on 8 cores (CI).
+     - Met: 22 min 26 s of wall time and 121 CPU minutes on 8 cores (CI). The shared record
+       stands in signoff/pending as shared_record.
    * - R38
      - With the loop quiet until done, rise_enable read on the loop would read the whole search.
      - serious
