@@ -192,6 +192,14 @@ The CI run of the same day on commit 4b31584, which changes only documents, took
 wall time and 118 CPU minutes (7032 s of user and 75 s of system time), spec check 1073 s and
 faults 200 s, exited 0 and wrote a spec/values.csv identical to that of 03d8944.
 
+The CI run of 2026-12-25 on commit 82d27d6, which changes only signoff/pending and documents, took
+29 min 10 s of wall time and 132 CPU minutes (7841 s of user and 84 s of system time), spec check
+1481 s and faults 212 s, exited 0 and wrote the same spec/values.csv. Its runs kept 4.5 cores busy
+on average against 5.4 in the run of 03d8944, and its tuning run folders span 2.3 to 5.7 min against
+1.6 to 2.2; it started a minute after three single-bench keying runs and a stopped CI run had ended,
+and the cause was not traced. The wall time on this machine therefore moves by about a third from
+run to run with the same work.
+
 The CI run of the same day on commit e7fba69, with the same circuits and the earlier records
 (every code from its operating point, 30 ns, window 15 to 30 ns), took 28 min 15 s of wall time and
 142 CPU minutes (8471 s of user and 79 s of system time), spec check 1394 s and faults 250 s,
