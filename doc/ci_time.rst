@@ -200,7 +200,7 @@ on average against 5.4 in the run of 03d8944, and its tuning run folders span 2.
 and the cause was not traced. The wall time on this machine therefore moves by about a third from
 run to run with the same work.
 
-The CI run of the same day on commit e7fba69, with the same circuits and the earlier records
+The CI run of 2026-12-24 on commit e7fba69, with the same circuits and the earlier records
 (every code from its operating point, 30 ns, window 15 to 30 ns), took 28 min 15 s of wall time and
 142 CPU minutes (8471 s of user and 79 s of system time), spec check 1394 s and faults 250 s,
 while short scratch decks ran beside it on the same machine. Its tuning runs took 2.3 to 2.5 CPU
