@@ -110,9 +110,18 @@ xdut en_drive data_drive done_drive c0 c1 c2 c3 c4 c5 en data drive div vdd vdig
 }]
 }
 
+# The 0.6 pC kick across the tank at the given time, as a current source line
+proc trim::kick_line {start} {
+    variable kick_current
+    set kick_ns [format %g [expr {$start * 1e9}]]
+    set kick_top_ns [format %g [expr {$start * 1e9 + 0.01}]]
+    set kick_end_ns [format %g [expr {$start * 1e9 + 0.02}]]
+    set kick_ma [format %g [expr {$kick_current * 1e3}]]
+    return "ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)"
+}
+
 proc trim::deck {code stop header netlist top fixture vdd name driving {cm {}}} {
     variable kick
-    variable kick_current
     variable window_from
     variable envelope_span
     variable early_kick
@@ -125,10 +134,7 @@ proc trim::deck {code stop header netlist top fixture vdd name driving {cm {}}} 
         set from $short_from
         set held [format "\n* the tank held at the common mode that it oscillates at, and kicked at once\n.ic v(xdut.xtx.outp)=%.6g v(xdut.xtx.outn)=%.6g\n" $cm $cm]
     }
-    set kick_ns [format %g [expr {$start * 1e9}]]
-    set kick_top_ns [format %g [expr {$start * 1e9 + 0.01}]]
-    set kick_end_ns [format %g [expr {$start * 1e9 + 0.02}]]
-    set kick_ma [format %g [expr {$kick_current * 1e3}]]
+    set kick_source [kick_line $start]
     set stop_ns [format %g [expr {$stop * 1e9}]]
     set save_from_ns [format %g [expr {($from - $envelope_span) * 1e9}]]
     set state [expr {$driving ? "driving" : "quiet"}]
@@ -141,7 +147,7 @@ proc trim::deck {code stop header netlist top fixture vdd name driving {cm {}}} 
     return $head[subst -nocommands {
 * Enabled from the operating point, the carrier starts from a kick of
 * 0.6 pC (about 0.7 V across the tank) near its settled amplitude.
-ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)
+$kick_source
 $held
 .control
 set num_threads=1
@@ -167,20 +173,16 @@ wrdata $name.txt vd iloop
 proc trim::prime {code prefix driving} {
     variable setup
     variable kick
-    variable kick_current
     variable prime_stop
     variable prime_from
     dict with setup {}
     set name ${prefix}_prime_c$code
-    set kick_ns [format %g [expr {$kick * 1e9}]]
-    set kick_top_ns [format %g [expr {$kick * 1e9 + 0.01}]]
-    set kick_end_ns [format %g [expr {$kick * 1e9 + 0.02}]]
-    set kick_ma [format %g [expr {$kick_current * 1e3}]]
+    set kick_source [kick_line $kick]
     set stop_ns [format %g [expr {$prime_stop * 1e9}]]
     set from_ns [format %g [expr {$prime_from * 1e9}]]
     set deck [deck_head "oscillating common mode of the tank at code $code" $code $header $netlist \
         $top $fixture $vdd {{vdd}} {{vdd}} [expr {$driving ? {{vdd}} : 0}]][subst -nocommands {
-ikick xdut.xtx.outp xdut.xtx.outn pwl(0 0 ${kick_ns}n 0 ${kick_top_ns}n ${kick_ma}m ${kick_end_ns}n 0)
+$kick_source
 
 .control
 set num_threads=1
