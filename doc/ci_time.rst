@@ -125,16 +125,17 @@ at 2 ps.
 Whole run
 ---------
 
-The CI run of 2026-12-24 on commit 03d8944 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
-timed by ``/usr/bin/time -v``) took 22 min 26 s of wall time and 121 CPU minutes (7187 s of user
-and 76 s of system time) on 8 cores, and exited 0. Its spec check of signoff/pesca.toml took
-1099 s and ended OPEN, and its fault check took 197 s. signoff starts the runs in the order of the
+The CI run of 2026-12-25 on commit f981039 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
+timed by ``/usr/bin/time -v``) took 21 min 23 s of wall time and 116 CPU minutes (6905 s of user
+and 73 s of system time) on 8 cores, and exited 0. Its spec check of signoff/pesca.toml took
+1054 s and ended OPEN, and its fault check took 185 s. signoff starts the runs in the order of the
 rows that first name their bench, so the keying runs, whose rows come after those of the tuning,
 calibration, trim and cosim benches, start when those runs have left a core free, and they set the
 end of the spec check. The CPU minutes of each bench below are the sums over its run folders of
 the span from the first file written to the last, each run on one ngspice thread while others
-shared the eight cores; the cosim run's folder is written when the spec check starts, so its CPU
-minutes and start come from the process table, sampled every 15 s while the run went on.
+shared the eight cores. The cosim run's folder is written when the spec check starts, so its span
+is not its CPU time; the process table of the CI run of 03d8944, sampled every 15 s, gave 7 CPU
+minutes from 7.7 to 14.9 min, and its end in this run is at 14.8 min.
 
 .. list-table::
    :header-rows: 1
@@ -144,51 +145,60 @@ minutes and start come from the process table, sampled every 15 s while the run 
      - CPU minutes
      - Start and end in the spec check (min)
    * - tuning
-     - 3 corners and 3 x 5 mismatch samples, 1.6 to 2.2 min each
+     - 3 corners and 3 x 5 mismatch samples, 1.7 to 2.1 min each
      - 33
-     - 0.4 to 5.8
+     - 0.3 to 5.6
    * - calibration
-     - 3 corners and 3 x 5 mismatch samples
-     - 33
-     - 3.9 to 9.4
+     - 3 corners and 3 x 5 mismatch samples, 1.4 to 2.1 min each
+     - 30
+     - 3.9 to 9.1
    * - trim
      - 3 corners
      - 6
-     - 7.7 to 9.9
+     - 7.4 to 9.6
    * - cosim
      - tt
-     - 7
-     - 7.7 to 14.9
+     - about 7 (run of 03d8944)
+     - to 14.8
    * - keying
-     - 3 corners, 8.2 to 9.3 min each
-     - 27
-     - 9.3 to 18.7
+     - 3 corners, 8.0 to 8.9 min each
+     - 26
+     - 8.9 to 17.9
    * - noise, drift and wake
      - 3 corners each
-     - 6
-     - 9.6 to 11.7
+     - 5
+     - 9.3 to 11.4
    * - flow
      - once (OpenROAD on two cores, both Liberty corners)
      - 2
-     - 9.4 to 11.6
+     - 9.1 to 11.1
    * - bias, prescaler_bias and prescaler_loop
      - 3 corners each
      - 2
-     - 11.5 to 12.0
+     - 11.1 to 11.6
    * - idle and reset
      - fast; once
      - under 0.1
      -
    * - the three planted faults of signoff/pesca.toml
      - the bank fault rebuilds the layout and runs the calibration bench at three corners
-     - 3.3 of wall time
+     - 3.1 of wall time
      -
    * - drawn blocks (DRC, LVS, extraction, their benches and the bank's planted fault)
      - once each
      - about 1 of wall time
      -
 
-The CI run of the same day on commit 4b31584, which changes only documents, took 21 min 58 s of
+The CI run of 2026-12-24 on commit 03d8944, the first with these records, took 22 min 26 s of
+wall time and 121 CPU minutes (7187 s of user and 76 s of system time), spec check 1099 s and
+faults 197 s, with tuning 33, calibration 33, trim 6 and keying 27 CPU minutes. The runs of
+4b31584 and 82d27d6 below wrote a spec/values.csv identical to it. The run of f981039, whose only
+change to a bench writes the kick source in one place and leaves every deck as it was (its decks
+were compared with those of the run before), agrees with it on every tuning, calibration, trim,
+keying and oxide row that was compared. On a machine with 2 cores, 116 CPU minutes come to about
+58 minutes of wall time.
+
+The CI run of 2026-12-24 on commit 4b31584, which changes only documents, took 21 min 58 s of
 wall time and 118 CPU minutes (7032 s of user and 75 s of system time), spec check 1073 s and
 faults 200 s, exited 0 and wrote a spec/values.csv identical to that of 03d8944.
 
@@ -207,8 +217,7 @@ while short scratch decks ran beside it on the same machine. Its tuning runs too
 minutes each (process table), and its keying runs started at 13.6 min. The runs of commits
 835fa6c and 4d147cf on the same circuits and records had taken 40 min 36 s and 217 CPU minutes,
 and 40 min 45 s and 221 CPU minutes, with tuning runs of about 3.6 min; what else ran on the
-machine then was not recorded, and the difference was not traced further. On a machine with 2
-cores, 121 CPU minutes come to about 61 minutes of wall time.
+machine then was not recorded, and the difference was not traced further.
 
 The record that the tuning and calibration benches both need (codes 0 and 2^k) is still made by
 each of them: signoff names every figure by the bench that prints it, benches share no results,
