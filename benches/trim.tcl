@@ -208,6 +208,8 @@ echo "tank_cm_v = \$&cm"
 # holds while the loop is clamped to vdd.
 namespace eval trim {
 variable quiet_oxides {
+    {xdriver.gateb1 xdriver.bufn} {xdriver.gateb1 tail_buf} {xdriver.gateb2 xdriver.bufp} {xdriver.gateb2 tail_buf}
+    {outp 0} {outn 0}
     {xdriver.gaten1 loopp} {xdriver.gaten1 tail_drv} {xdriver.gaten2 loopn} {xdriver.gaten2 tail_drv}
     {xdriver.gatep1 loopp} {xdriver.gatep2 loopn} {xdriver.gatep1 vdd} {xdriver.gatep2 vdd}
     {outp key_drv} {outn key_drv} {loopp key_drv} {loopn key_drv} {vdd key_drv}
@@ -219,6 +221,9 @@ proc trim::oxide_nodes {} {
     set nodes {}
     foreach pair $quiet_oxides {
         foreach node $pair {
+            if {$node eq "0"} {
+                continue
+            }
             set name [expr {$node eq "vdd" ? "vdd" : "xdut.xtx.$node"}]
             if {$name ni $nodes} {
                 lappend nodes $name
@@ -236,8 +241,10 @@ proc trim::oxide_measure {} {
     variable quiet_oxides
     set lines {}
     foreach pair $quiet_oxides {
-        lassign [lmap node $pair {expr {$node eq "vdd" ? "vdd" : "xdut.xtx.$node"}}] gate other
-        append lines "let device = vecmax(abs(v($gate) - v($other)))\n"
+        lassign [lmap node $pair {
+            expr {$node eq "0" ? "0" : $node eq "vdd" ? "v(vdd)" : "v(xdut.xtx.$node)"}
+        }] gate other
+        append lines "let device = vecmax(abs($gate - $other))\n"
         append lines "let oxide = (oxide + device + abs(oxide - device)) / 2\n"
     }
     append lines "echo \"search_oxide_v = \$&oxide\"\n"
@@ -439,6 +446,7 @@ proc trim::prepare {prefix} {
 }
 
 proc trim::main {} {
+    variable stop
     variable loop_stop
     prepare trim
 
@@ -453,24 +461,29 @@ proc trim::main {} {
     }
     set quiet [lindex [dict get $results $code] 0]
 
-    # the found code again, driving
-    set wave [run_code $code $loop_stop]
+    # The found code again, driving. A mismatch sample judges only the offset,
+    # so its record stops with the carrier window.
+    set sampled [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+    set wave [run_code $code [expr {$sampled ? $stop : $loop_stop}]]
     if {[catch {carrier $wave} message]} {
         error "code $code driving: $message"
     }
     set frequency $message
-    if {[catch {loop $wave} message]} {
-        error "code $code driving: $message"
-    }
-    set loop $message
     puts "code = $code"
     puts [format "carrier_ghz = %.6f" [expr {$frequency / 1e9}]]
     puts [format "carrier_error_pct = %.4f" [error_pct $frequency]]
     puts [format "search_offset_pct = %.4f" [expr {abs($quiet - $frequency) / $frequency * 100.0}]]
+    puts [format "search_oxide_v = %.4f" $search_oxide]
+    if {$sampled} {
+        return
+    }
+    if {[catch {loop $wave} message]} {
+        error "code $code driving: $message"
+    }
+    set loop $message
     puts [format "loop_ma_rms = %.4f" [expr {$loop * 1e3}]]
     puts [format "search_loop_ma_rms = %.6f" [expr {$search_loop * 1e3}]]
     puts [format "search_quiet_db = %.2f" [expr {20.0 * log10($loop / $search_loop)}]]
-    puts [format "search_oxide_v = %.4f" $search_oxide]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

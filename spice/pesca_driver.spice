@@ -1,4 +1,4 @@
-.subckt pesca_driver inp inn loopp loopn tail bias key key_drv damp b2 b3 b4 b5 vmid vdd vss
+.subckt pesca_driver inp inn loopp loopn tail tail_buf bias key key_drv damp b2 b3 b4 b5 vmid vdd vss
 
 * complementary branches
 xmn1 loopp gaten1 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
@@ -6,11 +6,33 @@ xmn2 loopn gaten2 tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3
 xmp1 loopp gatep1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38  $ 0.18 um leaks about a third of 0.15 um while disabled
 xmp2 loopn gatep2 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 
-* gates coupled from the tank
-xcn1 inp gaten1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 4x the gate
-xcn2 inn gaten2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcp1 inp gatep1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcp2 inn gatep2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* buffer between the tank and the branches
+* It runs from enable on, so the tank sees the same load whether the driver is
+* keyed or quiet. Its swing is the mirror's tail current into poly loads, which
+* follows no supply.
+xcb1 inp gateb1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 4x the gate
+xcb2 inn gateb2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xbn1 bufn gateb1 tail_buf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xbn2 bufp gateb2 tail_buf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xrl1 vdd bufn vss sky130_fd_pr__res_high_po w=5.73 l=4  $ about 300 ohm, so the 2.4 ma tail gives 0.31 to 0.33 v a side at every corner
+xrl2 vdd bufp vss sky130_fd_pr__res_high_po w=5.73 l=4
+
+* The driving branches loaded the tank by about 55 fF per side more than the
+* buffer's input does, and the band was centred with that load.
+xmcp vss inp vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=1 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmcn vss inn vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=1 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+
+* buffer gates at its own output common mode
+xrm1 bufp buf_cm vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrm2 bufn buf_cm vss sky130_fd_pr__res_high_po w=0.69 l=8
+xrg1 gateb1 buf_cm vss sky130_fd_pr__res_high_po w=0.69 l=4  $ about 2 kohm, costs 7 % of the tank conductance
+xrg2 gateb2 buf_cm vss sky130_fd_pr__res_high_po w=0.69 l=4
+
+* branch gates coupled from the buffer
+xcn1 bufp gaten1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 4x the gate
+xcn2 bufn gaten2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcp1 bufp gatep1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcp2 bufn gatep2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrn1 gaten1 nbias vss sky130_fd_pr__res_high_po w=0.69 l=8
 xrn2 gaten2 nbias vss sky130_fd_pr__res_high_po w=0.69 l=8
 xrp1 gatep1 bias vss sky130_fd_pr__res_high_po w=0.69 l=8
@@ -30,26 +52,6 @@ xmf bias_foot key_drv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as
 * The tank rings on for about 0.7 ns after its tail stops and keeps driving
 * the coupled gates, so the tank is shorted too while the oscillator's key is low.
 xmq inp key inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-
-* A quiet driver loads the tank less than a driving one, mostly by its pmos
-* gates, by 1.3 % of carrier at fast to 1.6 % at slow. Two parts switched on
-* only while the driver is quiet make it up: gate capacitance of low-threshold
-* devices, inverted at every corner and nearly flat over them, and a MIM, which
-* is larger at slow. Their sizes are the fit of both to the offset at the three
-* corners. The varactors and the MIM switches follow an inverter of their own,
-* so the tank's swing stays off the clamps' gates.
-xvqp quiet_n inp quiet_n vss sky130_fd_pr__nfet_01v8_lvt w=4.55 l=1 ad=1.32 as=1.32 pd=9.88 ps=9.88  $ about 0.9 % of carrier at every corner
-xvqn quiet_n inn quiet_n vss sky130_fd_pr__nfet_01v8_lvt w=4.55 l=1 ad=1.32 as=1.32 pd=9.88 ps=9.88
-xiqn quiet_n damp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xiqp quiet_n damp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xcqp inp qmp sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05  $ about 0.65 % of carrier at slow, 0.39 % at fast
-xcqn inn qmn sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-xsqp qmp damp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xsqn qmn damp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xrqp qmp offq vss sky130_fd_pr__res_high_po w=0.35 l=27.3  $ middle nodes at vmid while driving, as an off bank bit's
-xrqn qmn offq vss sky130_fd_pr__res_high_po w=0.35 l=27.3
-xiqmn offq damp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0 V while quiet, so vmid feeds no on switch
-xiqmp offq damp vmid vmid sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * loop resonating capacitors
 xcrp loopp vss sky130_fd_pr__cap_mim_m3_1 w=22.9 l=22.9  $ with the switched part and the drains, 1.5 pf at the code that calibration finds
@@ -111,4 +113,5 @@ xmdp loopp key_drv loopn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 a
 cwp loopp vss 15f
 cwn loopn vss 15f
 cwt tail vss 5f
+cwb tail_buf vss 5f
 .ends pesca_driver

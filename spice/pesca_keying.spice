@@ -1,4 +1,4 @@
-.subckt pesca_keying iref en data drive tail_osc tail_drv bias_drv hold_n key key_drv damp vmid vdd vss
+.subckt pesca_keying iref en data drive tail_osc tail_drv tail_buf bias_drv hold_n key key_drv damp vmid vdd vss
 
 * oscillator key = en and data
 xnop1 stop en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ drives the tail gate line switches
@@ -44,8 +44,12 @@ xto4 tail_osc gate_osc vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 
 xto5 tail_osc gate_osc vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * driver gate line, transmission gate and pull-down
-xtdn diode key_drv gate_drv vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64
-xtdp diode damp gate_drv vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The driver's tail swings at twice the carrier, and through its gates and the
+* diode that ripple reached the oscillator's tail and moved the carrier by 0.1 %
+* at fast whenever the driver keyed. The resistor keeps it off the diode.
+xrdrv diode diode_drv vss sky130_fd_pr__res_high_po w=0.69 l=4  $ about 2 kohm, with the gate line a pole near 130 mhz
+xtdn diode_drv key_drv gate_drv vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=27.48 ps=36.64
+xtdp diode_drv damp gate_drv vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpdd gate_drv damp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * driver tail, 5 units
@@ -54,6 +58,19 @@ xtd2 tail_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 
 xtd3 tail_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xtd4 tail_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xtd5 tail_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+
+* buffer gate line, on while en is high
+xtbn diode en gate_buf vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtbp diode en_n gate_buf vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpdb gate_buf en_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* buffer tail, 6 units
+xtu1 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xtu2 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xtu3 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xtu4 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xtu5 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xtu6 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * driver pmos reference, 1 unit
 xtb bias_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
@@ -73,4 +90,5 @@ cwgd gate_drv vss 10f
 cwd diode vss 5f
 cwo tail_osc vss 10f
 cwt tail_drv vss 10f
+cwb gate_buf vss 10f
 .ends pesca_keying

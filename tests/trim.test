@@ -229,7 +229,7 @@ close $channel
     return $bin
 }
 
-proc bench {mode {unset {}}} {
+proc bench {mode {unset {}} {extra {}}} {
     set folder [makeDirectory run_$mode $::work]
     set run [file join $folder run]
     file mkdir $run
@@ -251,6 +251,9 @@ proc bench {mode {unset {}}} {
     set ::env(SIGNOFF_CORNER) tt
     foreach name $unset {
         unset ::env($name)
+    }
+    foreach {name value} $extra {
+        set ::env($name) $value
     }
     set status [catch {exec [info nameofexecutable] [file join $::root benches trim.tcl] 2>@1} output]
     set ::env(PATH) $path
@@ -285,6 +288,19 @@ test bench-8 {the search runs with the driver quiet and only the found code runs
     bench clean
     lsort [lmap path [glob -directory [file join $::work run_clean run] trim_c*.txt] {file tail $path}]
 } -result {trim_c16_quiet.txt trim_c24_quiet.txt trim_c28_quiet.txt trim_c29_quiet.txt trim_c30.txt trim_c30_quiet.txt trim_c32_quiet.txt}
+
+test bench-9 {a mismatch sample prints the offset from a short driving record and no loop current} -body {
+    lassign [bench sampled {} {SIGNOFF_SEED 3}] status output
+    set values [figures $output]
+    if {$status} { error $output }
+    set channel [open [file join $::work run_sampled run trim_c30.sp]]
+    set deck [read $channel]
+    close $channel
+    list $status [dict get $values code] \
+        [expr {abs([dict get $values search_offset_pct] - 0.02) < 2e-3}] \
+        [dict exists $values loop_ma_rms] [dict exists $values search_quiet_db] \
+        [regexp -line {^tran 4p 30n } $deck]
+} -result {0 30 1 0 0 1}
 
 test bench-2 {a simulator that exits with an error fails the bench} -body {
     bench crash
