@@ -23,7 +23,7 @@ vn srcn 0 dc {0.55*vdd} ac 0.5 180
 rsp srcp outp 50
 rsn srcn outn 50
 
-xdut outp outn b0 b1 b2 b3 b4 b5 vmid vdd 0 pesca_cap_bank
+xdut outp outn b0 b1 b2 b3 b4 b5 vmid vdd vdd 0 pesca_cap_bank
 
 .control
 set num_threads=1

@@ -212,7 +212,7 @@ variable quiet_oxides {
     {outp 0} {outn 0}
     {xdriver.gaten1 loopp} {xdriver.gaten1 tail_drv} {xdriver.gaten2 loopn} {xdriver.gaten2 tail_drv}
     {xdriver.gatep1 loopp} {xdriver.gatep2 loopn} {xdriver.gatep1 vdd} {xdriver.gatep2 vdd}
-    {outp key_drv} {outn key_drv} {loopp key_drv} {loopn key_drv} {vdd key_drv}
+    {loopp key_drv} {loopn key_drv} {vhigh key_drv} {bias_drv key_drv}
 }
 }
 

@@ -82,8 +82,8 @@ foreach code 0 63
     let vd = v(xdut.xtx.outp) - v(xdut.xtx.outn)
     wrdata tuning_c{$code}.txt vd
   else
-    save xdut.xtx.outp xdut.xtx.outn div vdd xdut.xtx.tail_osc xdut.xtx.tail_drv xdut.xtx.key xdut.xtx.key_drv
-    save xdut.xtx.xosc.gate1 xdut.xtx.xosc.gate2 xdut.xtx.loopp xdut.xtx.loopn xdut.b2 xdut.b3 xdut.b4 xdut.b5
+    save xdut.xtx.outp xdut.xtx.outn div vdd xdut.xtx.vhigh xdut.xtx.tail_osc xdut.xtx.tail_drv xdut.xtx.key xdut.xtx.key_drv
+    save xdut.xtx.xosc.gate1 xdut.xtx.xosc.gate2 xdut.xtx.loopp xdut.xtx.loopn xdut.xtx.xdriver.on2 xdut.xtx.xdriver.on3 xdut.xtx.xdriver.on4 xdut.xtx.xdriver.on5
     save xdut.xtx.xdriver.gaten1 xdut.xtx.xdriver.gaten2 xdut.xtx.xdriver.gatep1 xdut.xtx.xdriver.gatep2
     save xdut.xtx.xdriver.gateb1 xdut.xtx.xdriver.gateb2 xdut.xtx.xdriver.bufp xdut.xtx.xdriver.bufn xdut.xtx.tail_buf
     save xdut.xtx.xbank.sp0 xdut.xtx.xbank.sp1 xdut.xtx.xbank.sp2 xdut.xtx.xbank.sp3 xdut.xtx.xbank.sp4 xdut.xtx.xbank.sp5
@@ -110,13 +110,13 @@ foreach code 0 63
       let core_oxide = (core_oxide + device + abs(core_oxide - device)) / 2
     end
     let driver_oxide = 0
-    foreach across v(xdut.xtx.xdriver.gateb1)-v(xdut.xtx.xdriver.bufn) v(xdut.xtx.xdriver.gateb1)-v(xdut.xtx.tail_buf) v(xdut.xtx.xdriver.gateb2)-v(xdut.xtx.xdriver.bufp) v(xdut.xtx.xdriver.gateb2)-v(xdut.xtx.tail_buf) v(xdut.xtx.outp) v(xdut.xtx.outn) v(xdut.xtx.xdriver.gaten1)-v(xdut.xtx.loopp) v(xdut.xtx.xdriver.gaten1)-v(xdut.xtx.tail_drv) v(xdut.xtx.xdriver.gaten2)-v(xdut.xtx.loopn) v(xdut.xtx.xdriver.gaten2)-v(xdut.xtx.tail_drv) v(xdut.xtx.xdriver.gatep1)-v(xdut.xtx.loopp) v(xdut.xtx.xdriver.gatep1)-v(vdd) v(xdut.xtx.xdriver.gatep2)-v(xdut.xtx.loopn) v(xdut.xtx.xdriver.gatep2)-v(vdd) v(xdut.xtx.outp)-v(xdut.xtx.key_drv) v(xdut.xtx.outn)-v(xdut.xtx.key_drv) v(xdut.xtx.loopp)-v(xdut.xtx.key_drv) v(xdut.xtx.loopn)-v(xdut.xtx.key_drv) v(xdut.xtx.outp)-v(xdut.xtx.key) v(xdut.xtx.outn)-v(xdut.xtx.key)
+    foreach across v(xdut.xtx.xdriver.gateb1)-v(xdut.xtx.xdriver.bufn) v(xdut.xtx.xdriver.gateb1)-v(xdut.xtx.tail_buf) v(xdut.xtx.xdriver.gateb2)-v(xdut.xtx.xdriver.bufp) v(xdut.xtx.xdriver.gateb2)-v(xdut.xtx.tail_buf) v(xdut.xtx.outp) v(xdut.xtx.outn) v(xdut.xtx.xdriver.gaten1)-v(xdut.xtx.loopp) v(xdut.xtx.xdriver.gaten1)-v(xdut.xtx.tail_drv) v(xdut.xtx.xdriver.gaten2)-v(xdut.xtx.loopn) v(xdut.xtx.xdriver.gaten2)-v(xdut.xtx.tail_drv) v(xdut.xtx.xdriver.gatep1)-v(xdut.xtx.loopp) v(xdut.xtx.xdriver.gatep1)-v(vdd) v(xdut.xtx.xdriver.gatep2)-v(xdut.xtx.loopn) v(xdut.xtx.xdriver.gatep2)-v(vdd) v(xdut.xtx.loopp)-v(xdut.xtx.key_drv) v(xdut.xtx.loopn)-v(xdut.xtx.key_drv) v(xdut.xtx.vhigh)-v(xdut.xtx.key_drv) v(xdut.xtx.outp)-v(xdut.xtx.key) v(xdut.xtx.outn)-v(xdut.xtx.key)
       let device = vecmax(abs($across))
       let driver_oxide = (driver_oxide + device + abs(driver_oxide - device)) / 2
     end
     foreach bit 2 3 4 5
       foreach side p n
-        let device = vecmax(abs(v(xdut.xtx.xdriver.sw{$bit}{$side}) - v(xdut.b{$bit})))
+        let device = vecmax(abs(v(xdut.xtx.xdriver.sw{$bit}{$side}) - v(xdut.xtx.xdriver.on{$bit})))
         let driver_oxide = (driver_oxide + device + abs(driver_oxide - device)) / 2
       end
     end

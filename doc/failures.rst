@@ -349,3 +349,30 @@ the carrier 0.018 % low at slow against a 40 to 60 ns window (scratch decks of 2
 code now starts with its tank held at its oscillating common mode, interpolated between codes 0
 and 63, and is flat from about 5 ns; a 6 to 18 ns window reads within 0.004 % of the settled
 carrier, and the records are 18 ns long (CI time).
+
+Quiet search offset through the mirror's diode
+----------------------------------------------
+
+With the buffer in place the trim bench still read search_offset 0.094 % at fast (code 31, 2.4490
+GHz quiet against 2.4513 GHz driving), against 0.0093 % at tt. Short decks at fast and code 31 traced
+it. Holding the off loop MIMs' inverters on a separate vmid left the offset at 0.107 %, and feeding
+the oscillator's and the buffer's gate lines from a fixed copy of the diode's voltage removed it.
+The driver's tail swings at twice the carrier, its five units couple that ripple into their gate
+line through their gate-drain capacitance, and the gate line's transmission gate passed it to the
+diode and from there to the oscillator's tail whenever the driver keyed. A 2 kohm poly resistor now
+feeds the driver's gate line from the diode, and the same deck reads 0.0048 %. The trim bench reads
+0.0093, 0.0101 and 0.0050 % at tt, slow and fast (single-bench runs of 2026-12-25 on the buffer's
+first commit).
+
+Buffer bias from the low rail at slow
+-------------------------------------
+
+The bias bench starts every bias node at one rail and then the other, and compares them 30 ns after
+enable. With 5 and 10 kohm in the buffer's gate bias the spread at slow was 27.7 mV, and with 2.6
+and 5 kohm 15.9 mV, against 10 mV. From the low rail the buffer's gates rise from 0 V through
+their coupling capacitors, and the tank's common mode with them, and the oscillator starts some
+10 ns later than from the high rail; the buffer's tail then settles with the oscillator's common
+mode, and both runs meet within 1 mV only after about 40 ns. Filtering the buffer's gate line from
+the diode, with or without a capacitor on it, made the spread larger (15.5 and 24.7 mV in scratch
+runs). At enable the buffer always starts from the high rail, where every bias node sits while
+disabled.

@@ -375,12 +375,14 @@ foreach {bit switch} $switches {
 }
 
 # driver row: for each bit inverter c (b to m, its PMOS source on vmid, its body on the well's vdd),
-# inverter a (b to bn) and inverter b (bn to g); b runs from c's gate to a's on metal1
+# inverter a (b to bn) and inverter b (bn to g, its PMOS source on vhigh); b runs from c's gate to
+# a's on metal1
 set n_c 1
 set p_c 8
 set x_c [expr {$axis + 10.4}]
 set drivers_left [expr {$x_c - 2.0}]
 set vmid_y [expr {$pmos_bottom + $p_c + 1.0}]
+set vhigh_y [expr {$vmid_y + 0.9}]
 foreach {bit switch} $switches {
     lassign $switch fingers width n_a p_a n_b p_b
     set x_a [expr {$x_c + 1.5}]
@@ -392,6 +394,9 @@ foreach {bit switch} $switches {
         if {$x == $x_c} {
             rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $vmid_y
             stack [expr {$x - 0.22}] $vmid_y 1 3 -0.8
+        } elseif {$x == $x_b} {
+            rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $vhigh_y
+            stack [expr {$x - 0.22}] $vhigh_y 1 3 -0.8
         } else {
             rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $rail_vdd
         }
@@ -417,6 +422,10 @@ set drivers_right [expr {$x_c - 6.0 + 5.0}]
 # vmid along the driver row on metal3, above the PMOS of the c inverters
 rect m3 $drivers_left [expr {$vmid_y - 0.2}] [expr {$x_c - 6.0}] [expr {$vmid_y + 0.2}]
 label_port vmid m3 [expr {$drivers_left + 0.5}] $vmid_y
+
+# vhigh above it, for the b inverters
+rect m3 $drivers_left [expr {$vhigh_y - 0.2}] [expr {$x_c - 6.0 + 1.5 + 1.5}] [expr {$vhigh_y + 0.2}]
+label_port vhigh m3 [expr {$drivers_left + 0.5}] $vhigh_y
 
 # buses
 foreach net [array names bus_low] {

@@ -1,4 +1,4 @@
-.subckt pesca_keying iref en data drive tail_osc tail_drv tail_buf bias_drv hold_n key key_drv damp vmid vdd vss
+.subckt pesca_keying iref en data drive tail_osc tail_drv tail_buf bias_drv hold_n key key_drv damp vmid vhigh vdd vss
 
 * oscillator key = en and data
 xnop1 stop en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ drives the tail gate line switches
@@ -75,11 +75,15 @@ xtu6 tail_buf gate_buf vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 
 * driver pmos reference, 1 unit
 xtb bias_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
+* vhigh feeds the gate drivers of the bank's and the loop's on switches, vmid's
+* current through the resistor keeps it about 50 mV under vdd while enabled, and
+* it rests at vdd while disabled.
+xvhi vdd vhigh vss sky130_fd_pr__res_high_po w=2.85 l=2.5  $ about 430 ohm
 * Off-bit middle nodes of the bank and the loop MIMs sit at vmid, so the carrier's
 * peaks stay under 1.98 V across every switch oxide. It is 0 V while disabled, and
 * its source is about 3 kohm, because at enable the off nodes of the bank take about
 * 4 pC from it and must be back before the first window, 190 ns later.
-xvsw vmid_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvsw vmid_top en_n vhigh vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xvtop vmid_top vmid vss sky130_fd_pr__res_high_po w=0.69 l=8
 xvbot vmid vss vss sky130_fd_pr__res_high_po w=0.69 l=20  $ 0.7 vdd, about 0.14 ma while enabled
 xvdec vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
