@@ -2,6 +2,7 @@ namespace eval calibration {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable target 2.45e9
     variable fit_codes {0 1 2 4 8 16 32}
+    variable quiet_codes {16 32}
     variable check_codes {21 42}
     variable keyed_code 32
     variable enable_at 2e-9
@@ -82,16 +83,65 @@ proc calibration::capacitance {frequency inductance resistance} {
 # Carrier and loop current of one code, started at its oscillating common
 # mode, interpolated over the code from the primed codes 0 and 63. The loop
 # current still settles with a time constant of about 11 ns: its rms in the
-# window is the model's, not a settled figure.
-proc calibration::code_run {code} {
+# window is the model's, not a settled figure. A quiet run holds done low, so
+# the driver is quiet as it is while the logic searches.
+proc calibration::code_run {code {driving 1}} {
     variable tank_cm
     set cm [expr {[dict get $tank_cm 0] + ([dict get $tank_cm 63] - [dict get $tank_cm 0]) * $code / 63.0}]
-    set wave [::trim::run_code $code $::trim::short_stop calibration 1 $cm]
+    set wave [::trim::run_code $code $::trim::short_stop calibration $driving $cm]
+    set state [expr {$driving ? "" : " quiet"}]
     if {[catch {::trim::carrier $wave $::trim::short_from $::trim::short_to} frequency]} {
-        fail "code $code: $frequency"
+        fail "code $code$state: $frequency"
     }
     set loop [::trim::window_rms $wave $::trim::short_from $::trim::short_to]
     return [list $frequency $loop]
+}
+
+# Offset of the quiet carrier from the driving one, as a fraction of the
+# driving carrier, on a line through the offsets of two codes. Both maps take
+# a code to its carrier. Returns {offset slope}, the offset at code 0 and its
+# change per code.
+proc calibration::quiet_offset {driving quiet} {
+    set codes [lsort -integer [dict keys $quiet]]
+    if {[llength $codes] != 2 || [lindex $codes 0] == [lindex $codes 1]} {
+        fail "the quiet offset needs two codes, not '$codes'"
+    }
+    set offsets {}
+    foreach code $codes {
+        if {![dict exists $driving $code]} {
+            fail "code $code has no driving carrier"
+        }
+        set reference [dict get $driving $code]
+        set frequency [dict get $quiet $code]
+        if {![string is double -strict $reference] || ![string is double -strict $frequency]
+                || $reference <= 0 || $frequency <= 0} {
+            fail "code $code: carriers '$reference' and '$frequency' are not both positive"
+        }
+        lappend offsets [expr {$frequency / $reference - 1.0}]
+    }
+    lassign $codes low high
+    lassign $offsets low_offset high_offset
+    set slope [expr {($high_offset - $low_offset) / ($high - $low)}]
+    list [expr {$low_offset - $slope * $low}] $slope
+}
+
+# Spread of the envelope over [from, to], as a percentage of its peak there
+proc calibration::envelope_spread {envelope from to} {
+    lassign $envelope grid peaks
+    set levels {}
+    foreach time $grid peak $peaks {
+        if {$time >= $from && $time <= $to} {
+            lappend levels $peak
+        }
+    }
+    if {[llength $levels] < 2} {
+        fail "no envelope over \[$from, $to\]"
+    }
+    set highest [measure::largest $levels]
+    if {$highest <= 0} {
+        fail "no carrier over \[$from, $to\]"
+    }
+    expr {($highest - [measure::smallest $levels]) / $highest * 100.0}
 }
 
 proc calibration::keyed_deck {header netlist top fixture vdd} {
@@ -167,10 +217,23 @@ proc calibration::envelope_crossing {envelope from level sense} {
     fail "envelope never passes [format %.4g $level] V after $from s"
 }
 
+# Delay of the logistic rise from the imbalance that reaches a tenth of the
+# amplitude at the given time after the edge. A rise too early for that
+# logistic gets no delay rather than a negative one, which the model refuses,
+# so that the model still runs and keyed_settle judges the record.
+proc calibration::rise_delay {tenth growth amplitude imbalance} {
+    if {$growth <= 0 || $imbalance <= 0 || $amplitude <= 10.0 * $imbalance} {
+        fail "no logistic rise from [format %.4g $imbalance] V to [format %.4g $amplitude] V"
+    }
+    expr {max(0.0, $tenth - $growth * log(($amplitude / $imbalance - 1.0) / 9.0))}
+}
+
 # Envelope parameters of the model from the keyed run: the logistic rise
 # a = A / (1 + (A/v0 - 1) exp(-(t - edge - delay)/growth)) through its 10 %
 # and 90 % points, the exponential decay through the same points, and the
-# amplitude at which the prescaler's first period began.
+# amplitude at which the prescaler's first period began. The spread of the
+# span that gives the amplitude is printed as soon as it is known, because a
+# row judges it and the fit goes on without it.
 proc calibration::envelope_fit {wave vdd capacitance} {
     variable carrier_window
     variable envelope_step
@@ -190,15 +253,15 @@ proc calibration::envelope_fit {wave vdd capacitance} {
 
     set envelope [measure::envelope $time $vd $carrier_window $envelope_step]
     set amplitude [measure::on_level $envelope $data_fall $settled_span]
-    measure::check_envelope $time $vd [expr {$data_fall - $settled_span}] $data_fall \
-        $carrier_window 3.0
+    puts [format "keyed_settle_pct = %.4f" \
+        [envelope_spread $envelope [expr {$data_fall - $settled_span}] $data_fall]]
     set ln9 [expr {log(9.0)}]
 
     set rise_low [envelope_crossing $envelope $enable [expr {0.1 * $amplitude}] rise]
     set rise_high [envelope_crossing $envelope $rise_low [expr {0.9 * $amplitude}] rise]
     set growth [expr {($rise_high - $rise_low) / (2.0 * $ln9)}]
     set imbalance [expr {$imbalance_charge / $capacitance}]
-    set delay [expr {$rise_low - $enable - $growth * log(($amplitude / $imbalance - 1.0) / 9.0)}]
+    set delay [rise_delay [expr {$rise_low - $enable}] $growth $amplitude $imbalance]
 
     set fall_high [envelope_crossing $envelope $data_fall [expr {0.9 * $amplitude}] fall]
     set fall_low [envelope_crossing $envelope $fall_high [expr {0.1 * $amplitude}] fall]
@@ -291,6 +354,7 @@ proc calibration::figure {figures name} {
 proc calibration::main {} {
     variable root
     variable fit_codes
+    variable quiet_codes
     variable check_codes
     variable keyed_code
 
@@ -310,6 +374,7 @@ proc calibration::main {} {
     set measured [dict create]
     foreach code $fit_codes {
         dict set measured $code [code_run $code]
+        puts [format "f_c%d_ghz = %.6f" $code [expr {[lindex [dict get $measured $code] 0] / 1e9}]]
     }
     set capacitance [dict create]
     dict for {code result} $measured {
@@ -321,6 +386,20 @@ proc calibration::main {} {
         dict set parameters bit${bit}_f \
             [expr {[dict get $capacitance [expr {1 << $bit}]] - [dict get $capacitance 0]}]
     }
+
+    # codes 16 and 32 again with the driver quiet, as the search reads them
+    set driving [dict create]
+    set quiet [dict create]
+    foreach code $quiet_codes {
+        dict set driving $code [lindex [dict get $measured $code] 0]
+        dict set quiet $code [lindex [code_run $code 0] 0]
+        puts [format "f_c%d_quiet_ghz = %.6f" $code [expr {[dict get $quiet $code] / 1e9}]]
+        puts [format "quiet_offset_c%d_pct = %.4f" $code \
+            [expr {([dict get $quiet $code] / [dict get $driving $code] - 1.0) * 100.0}]]
+    }
+    lassign [quiet_offset $driving $quiet] offset slope
+    dict set parameters quiet_offset $offset
+    dict set parameters quiet_offset_slope $slope
 
     # envelope from one keyed run
     set keyed [keyed_run $::trim::setup]
@@ -339,22 +418,22 @@ proc calibration::main {} {
     }
     set parameter_path [file join $directory model.params]
     write_parameters $parameter_path $parameters
+    foreach name {delay_s growth_s decay_s amplitude_v div_level_v quiet_offset quiet_offset_slope} {
+        puts [format "model_%s = %.6g" $name [dict get $parameters $name]]
+    }
 
     # the model around the logic
     set figures [logic_bench $directory $parameter_path $sampled]
     foreach what [dict get $figures failed] {
         puts "bench failure: $what"
     }
-    dict for {code result} $measured {
-        puts [format "f_c%d_ghz = %.6f" $code [expr {[lindex $result 0] / 1e9}]]
-    }
-    foreach name {delay_s growth_s decay_s amplitude_v div_level_v} {
-        puts [format "model_%s = %.6g" $name [dict get $parameters $name]]
-    }
     puts [format "carrier_error_pct = %.4f" [figure $figures carrier_error_pct]]
     if {$sampled} {
         return
     }
+    puts [format "done_us = %.4f" [figure $figures done_us]]
+    puts [format "bench_checks = %d" [expr {int([figure $figures bench_checks])}]]
+    puts [format "bench_failures = %d" [expr {int([figure $figures bench_failures])}]]
 
     # the model against transistors at codes the fit did not use
     set worst 0.0
@@ -367,9 +446,6 @@ proc calibration::main {} {
         set worst [expr {max($worst, $error)}]
     }
     puts [format "model_error_pct = %.4f" $worst]
-    puts [format "done_us = %.4f" [figure $figures done_us]]
-    puts [format "bench_checks = %d" [expr {int([figure $figures bench_checks])}]]
-    puts [format "bench_failures = %d" [expr {int([figure $figures bench_failures])}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

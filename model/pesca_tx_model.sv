@@ -13,7 +13,8 @@ module pesca_tx_model (
 
     localparam real PI = 3.14159265358979323846;
     localparam int BITS = 6;
-    localparam int PARAMETERS = 10 + 2 * BITS;
+    localparam int FIRST_BIT = 12;
+    localparam int PARAMETERS = FIRST_BIT + 2 * BITS;
 
     // steps of the real outputs while the envelope moves, and where it counts as settled
     localparam real SAMPLE_S = 10e-12;
@@ -36,6 +37,8 @@ module pesca_tx_model (
     real loop_0_a;
     real loop_bit_a [BITS];
     real div_level_v;
+    real quiet_offset;
+    real quiet_offset_slope;
     logic loaded = 1'b0;
 
     // envelope state
@@ -56,6 +59,7 @@ module pesca_tx_model (
 
     // inputs seen
     logic [5:0] code_seen;
+    logic       driven_seen;
     int         changes = 0;
     int         handled = 0;
 
@@ -73,11 +77,13 @@ module pesca_tx_model (
             7:  return "amplitude_v";
             8:  return "loop_a";
             9:  return "div_level_v";
+            10: return "quiet_offset";
+            11: return "quiet_offset_slope";
             default:
-                if (index < 10 + BITS)
-                    return $sformatf("bit%0d_f", index - 10);
+                if (index < FIRST_BIT + BITS)
+                    return $sformatf("bit%0d_f", index - FIRST_BIT);
                 else
-                    return $sformatf("loop_bit%0d_a", index - 10 - BITS);
+                    return $sformatf("loop_bit%0d_a", index - FIRST_BIT - BITS);
         endcase
     endfunction
 
@@ -146,11 +152,13 @@ module pesca_tx_model (
             7: amplitude_v = value;
             8: loop_0_a = value;
             9: div_level_v = value;
+            10: quiet_offset = value;
+            11: quiet_offset_slope = value;
             default:
-                if (index < 10 + BITS)
-                    bit_f[index - 10] = value;
+                if (index < FIRST_BIT + BITS)
+                    bit_f[index - FIRST_BIT] = value;
                 else
-                    loop_bit_a[index - 10 - BITS] = value;
+                    loop_bit_a[index - FIRST_BIT - BITS] = value;
         endcase
     endtask
 
@@ -212,6 +220,9 @@ module pesca_tx_model (
             if (capacitance_at(value) <= 0.0
                     || 1.0 / (inductance_h * capacitance_at(value)) <= (resistance_ohm / inductance_h) ** 2)
                 $fatal(1, "pesca_tx_model: code %0d does not oscillate", value);
+        for (int value = 0; value < 2 ** BITS; value++)
+            if (1.0 + quiet_offset + quiet_offset_slope * value <= 0.0)
+                $fatal(1, "pesca_tx_model: the quiet carrier of code %0d is not positive", value);
     endtask
 
     // tank
@@ -230,6 +241,16 @@ module pesca_tx_model (
             return $sqrt(-1.0);
         omega_squared = 1.0 / (inductance_h * capacitance_at(value)) - (resistance_ohm / inductance_h) ** 2;
         return $sqrt(omega_squared) / (2.0 * PI);
+    endfunction
+
+    // The driver loads the tank differently when quiet, so the search sees a carrier
+    // offset from the one that is sent, by a fraction that is linear in the code.
+    function automatic real quiet_carrier_at(logic [BITS-1:0] value);
+        return carrier_at(value) * (1.0 + quiet_offset + quiet_offset_slope * value);
+    endfunction
+
+    function automatic real carrier_in(logic [BITS-1:0] value, logic driven);
+        return driven ? carrier_at(value) : quiet_carrier_at(value);
     endfunction
 
     function automatic real loop_at(logic [BITS-1:0] value);
@@ -303,11 +324,11 @@ module pesca_tx_model (
         end
     endtask
 
-    // A code change moves the carrier at once, so the time left to the next div edge
-    // is rescaled to keep the phase.
-    task automatic code_change(real time_s);
+    // A change of the code or of the driver's key moves the carrier at once, so the
+    // time left to the next div edge is rescaled to keep the phase.
+    task automatic carrier_change(real time_s, logic driven);
         real carrier;
-        carrier = carrier_at(code);
+        carrier = carrier_in(code, driven);
         if (running && carrier == carrier && edge_carrier == edge_carrier)
             next_edge = time_s + (next_edge - time_s) * edge_carrier / carrier;
         edge_carrier = carrier;
@@ -322,9 +343,10 @@ module pesca_tx_model (
         driven = en === 1'b1 && drive === 1'b1;
         if (key !== key_high)
             key_edge(time_s, key);
-        if (code !== code_seen)
-            code_change(time_s);
+        if (code !== code_seen || driven !== driven_seen)
+            carrier_change(time_s, driven);
         code_seen = code;
+        driven_seen = driven;
 
         if (level_pending && due(time_s, level_time)) begin
             above_level = level_next;
@@ -386,7 +408,8 @@ module pesca_tx_model (
         level_pending = 1'b0;
         running = 1'b0;
         code_seen = 'x;
-        edge_carrier = carrier_at(code);
+        driven_seen = 1'b0;
+        edge_carrier = carrier_in(code, 1'b0);
         loaded = 1'b1;
         advance(now());
 

@@ -83,9 +83,10 @@ module pesca_cal_tb;
         return window_cycles(setting) * CLOCK_NS * 1e-9;
     endfunction
 
-    // count of a window at a code, from the model's carrier
+    // count of a window at a code, from the model's carrier with the driver quiet,
+    // which is what the search reads
     function automatic real implied(logic [5:0] value);
-        return model.carrier_at(value) / 16.0 * window_s(win);
+        return model.quiet_carrier_at(value) / 16.0 * window_s(win);
     endfunction
 
     // The nearer of the two codes on either side of the target, with codes 0 and 63
@@ -134,7 +135,7 @@ module pesca_cal_tb;
                 check(name, count == 0 && kept === 1'b0 && cal.cleared_count == 0);
             else
                 check(name, magnitude(count - $floor(carrier / 16.0 * window_s(win))) <= 1.0
-                    && kept === (count > target));
+                    && kept === (count > target) && carrier == model.quiet_carrier_at(tested));
             step++;
         end
 
@@ -221,6 +222,7 @@ module pesca_cal_tb;
         check_time();
         check_code();
         nominal_finished = finished;
+        // the error is that of the carrier that is sent, with the driver driving
         if (finished) begin
             nominal_error_pct = magnitude(model.carrier_at(code) - CARRIER_HZ) / CARRIER_HZ * 100.0;
             nominal_done_us = (done_ns - rise_ns) * 1e-3;
@@ -277,6 +279,7 @@ module pesca_cal_tb;
         bit follows = 1'b1;
         bit drive_follows = 1'b1;
         bit loop_follows = 1'b1;
+        bit carrier_follows = 1'b1;
         sleep();
         case_name = "keyed";
         win = 2'd0;
@@ -292,6 +295,7 @@ module pesca_cal_tb;
         repeat (4) begin
             #500;
             loop_follows &= data ? magnitude(loop_a - model.loop_at(code)) <= 1e-9 : loop_a == 0.0;
+            carrier_follows &= carrier_hz == (data ? model.carrier_at(code) : model.quiet_carrier_at(code));
             data = !data;
             #1;
             follows &= tx_data === data;
@@ -300,6 +304,7 @@ module pesca_cal_tb;
         check({case_name, "_tx_data_follows"}, finished && follows);
         check({case_name, "_tx_drive_follows"}, finished && drive_follows);
         check({case_name, "_loop_follows"}, finished && loop_follows);
+        check({case_name, "_carrier_follows"}, finished && carrier_follows);
     endtask
 
     // data toggling through the search moves neither key

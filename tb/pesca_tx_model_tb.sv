@@ -42,10 +42,12 @@ module pesca_tx_model_tb;
         int count;
 
         wait (model.loaded === 1'b1);
-        show("f_c0_hz", carrier_hz);
+        show("f_c0_hz", model.carrier_at(6'd0));
+        show("f_c63_hz", model.carrier_at(6'd63));
+        show("f_c0_quiet_hz", carrier_hz);
         code = 6'd63;
         #1;
-        show("f_c63_hz", carrier_hz);
+        show("f_c63_quiet_hz", carrier_hz);
         code = 6'd0;
 
         // start-up at code 0
@@ -65,6 +67,7 @@ module pesca_tx_model_tb;
         #200;
         show("envelope_settled_v", envelope_v);
         show("loop_c0_a", loop_a);
+        show("f_c0_driven_hz", carrier_hz);
 
         // period and phase over 1000 div periods
         count = rise_count;
@@ -83,14 +86,21 @@ module pesca_tx_model_tb;
         show("f_c5_hz", carrier_hz);
         show("loop_c5_a", loop_a);
 
-        // driver quiet with the oscillator keyed
+        // driver quiet with the oscillator keyed, from between two div edges
+        @(posedge div);
+        #1;
         drive = 1'b0;
         #1;
         show("loop_quiet_a", loop_a);
         show("envelope_quiet_v", envelope_v);
+        show("f_c5_quiet_hz", carrier_hz);
+        count = rise_count;
+        wait (rise_count == count + 101);
+        show("period_c5_quiet_ns", (rises[count + 100] - rises[count]) / 100.0);
         drive = 1'b1;
         #1;
         show("loop_driven_a", loop_a);
+        show("f_c5_driven_hz", carrier_hz);
 
         // decay after data falls, with div high
         @(posedge div);

@@ -85,6 +85,11 @@ set f0 [carrier 700e-15]
 set f5 [carrier 715e-15]
 set f63 [carrier 889e-15]
 
+# quiet carrier of the round file, 0.2 % high at code 0 and 0.001 % more a code
+proc quiet {frequency code} {
+    expr {$frequency * (1.0 + 2e-3 + 1e-5 * $code)}
+}
+
 set round_run [model_run [params round $round]]
 set values [figures [lindex $round_run 1]]
 
@@ -94,6 +99,18 @@ test model-1 {carrier of the lossy tank at codes 0, 5 and 63} -body {
     list [lindex $round_run 0] [close_to [dict get $values f_c0_hz] $f0 10.0] [close_to [dict get $values f_c5_hz] $f5 10.0] \
         [close_to [dict get $values f_c63_hz] $f63 10.0]
 } -result {0 1 1 1}
+
+test model-10 {the quiet carrier is offset from the driving one by a fraction linear in the code} -body {
+    list [close_to [dict get $values f_c0_quiet_hz] [quiet $f0 0] 10.0] \
+        [close_to [dict get $values f_c63_quiet_hz] [quiet $f63 63] 10.0] \
+        [close_to [dict get $values f_c0_driven_hz] $f0 10.0] \
+        [close_to [dict get $values f_c5_quiet_hz] [quiet $f5 5] 10.0] \
+        [close_to [dict get $values f_c5_driven_hz] $f5 10.0]
+} -result {1 1 1 1 1}
+
+test model-11 {div runs at the quiet carrier over 16 once the driver's key falls between two edges} -body {
+    close_to [dict get $values period_c5_quiet_ns] [expr {16e9 / [quiet $f5 5]}] 1e-6
+} -result 1
 
 test model-2 {div is the carrier over 16 and keeps its phase over 1000 periods} -body {
     list [close_to [dict get $values period_c0_ns] [expr {16e9 / $f0}] 1e-6] \
@@ -172,6 +189,10 @@ test params-8 {a tank that cannot oscillate stops the run} -body {
     model_run [edited lossy {^resistance_ohm } "resistance_ohm 1e4"]
 } -match glob -result {1 *code 0 does not oscillate*}
 
+test params-9 {a quiet offset that leaves some code with no quiet carrier stops the run} -body {
+    model_run [edited negative {^quiet_offset_slope } "quiet_offset_slope -0.02"]
+} -match glob -result {1 *quiet carrier of code 51 is not positive*}
+
 # self-checking bench
 
 set tt [file join $root tests cases model_tt.params]
@@ -195,6 +216,19 @@ test bench-2 {every case at tt passes} -body {
         [regexp -all -line {^failed:} $output]
 } -result {0 0 1 0}
 
+test bench-5 {the search reads the quiet carrier and its error is that of the driving carrier} -body {
+    set text [read_text $tt]
+    set results {}
+    foreach {offset slope} {0.01 0 0 -2e-4} {
+        set path [params quiet_$offset$slope [regsub -line {^quiet_offset_slope .*$} \
+            [regsub -line {^quiet_offset .*$} $text "quiet_offset $offset"] "quiet_offset_slope $slope"]]
+        lassign [simulate $bench_image +params=$path] status output
+        set values [figures $output]
+        lappend results $status [dict get $values bench_failures] [format %.2f [dict get $values carrier_error_pct]]
+    }
+    set results
+} -result {0 0 0.89 0 0 0.45}
+
 test bench-3 {an unknown case list stops the run} -body {
     simulate $bench_image +params=$tt +cases=fast
 } -match glob -result {1 *only +cases=nominal is known*}
@@ -203,5 +237,57 @@ test bench-4 {a broken parameter file stops the bench before any figure} -body {
     lassign [simulate $bench_image +params=[edited broken {^delay_s } "delay_s 2ns"]] status output
     list $status [dict size [figures $output]]
 } -result {1 0}
+
+# fit of the calibration bench
+
+source [file join $root benches calibration.tcl]
+
+proc rounded {values} {
+    lmap value $values {format %.4g $value}
+}
+
+test fit-1 {the quiet offset is a line through two codes' offsets, whatever the order} -body {
+    set driving [dict create 0 2.6e9 32 2.4e9 16 2.5e9]
+    set quiet [dict create 0 [expr {2.6e9 * 1.0005}] 32 [expr {2.4e9 * 1.0003}]]
+    set reversed [dict create 32 [expr {2.4e9 * 1.0003}] 0 [expr {2.6e9 * 1.0005}]]
+    list [rounded [calibration::quiet_offset $driving $quiet]] \
+        [rounded [calibration::quiet_offset $driving $reversed]]
+} -result {{0.0005 -6.25e-06} {0.0005 -6.25e-06}}
+
+test fit-2 {a quiet carrier below the driving one gives a negative offset} -body {
+    set driving [dict create 8 2.55e9 40 2.35e9]
+    set quiet [dict create 8 [expr {2.55e9 * 0.999}] 40 [expr {2.35e9 * 0.999}]]
+    rounded [calibration::quiet_offset $driving $quiet]
+} -result {-0.001 0}
+
+test fit-3 {one code, a code with no driving carrier or a carrier that is not positive stops the fit} -body {
+    set driving [dict create 0 2.6e9 32 2.4e9]
+    lmap quiet [list [dict create 0 2.6e9] [dict create 0 2.6e9 16 2.5e9] [dict create 0 2.6e9 32 0] \
+            [dict create 0 2.6e9 32 nan]] {
+        catch {calibration::quiet_offset $driving $quiet}
+    }
+} -result {1 1 1 1}
+
+test fit-6 {the rise's delay puts the logistic's tenth on time, and is never negative} -body {
+    set growth 0.3e-9
+    set tenth [expr {2e-9 + $growth * log((1.0 / 0.01 - 1.0) / 9.0)}]
+    list [format %.4g [calibration::rise_delay $tenth $growth 1.0 0.01]] \
+        [calibration::rise_delay 0.1e-9 $growth 1.0 0.01] \
+        [catch {calibration::rise_delay $tenth $growth 0.05 0.01}] [catch {calibration::rise_delay $tenth 0 1.0 0.01}]
+} -result {2e-09 0.0 1 1}
+
+test fit-4 {the envelope's spread is read over the span alone, against its peak, rising or falling} -body {
+    set grid {0 1 2 3 4 5 6 7 8}
+    set rising [list $grid {0.1 0.2 0.8 0.9 0.95 1.0 1.0 0.1 0.0}]
+    set falling [list $grid {0.0 0.1 1.0 1.0 0.95 0.9 0.8 0.2 0.1}]
+    rounded [list [calibration::envelope_spread $rising 3 6] [calibration::envelope_spread $falling 2 5] \
+        [calibration::envelope_spread $rising 5 6]]
+} -result {10 10 0}
+
+test fit-5 {a span with fewer than two envelope points or no carrier stops the reading} -body {
+    set envelope [list {0 1 2 3} {0.0 0.0 1.0 1.0}]
+    list [catch {calibration::envelope_spread $envelope 5 9}] [catch {calibration::envelope_spread $envelope 2.5 3.5}] \
+        [catch {calibration::envelope_spread $envelope 0 1}]
+} -result {1 1 1}
 
 cleanupTests
