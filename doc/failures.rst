@@ -337,6 +337,41 @@ carrier_error from 0.1349 to 0.7093 %, over its 0.5 % limit, and at fast to 0.01
 835fa6c). signoff counts a run with no value as not caught, so the fault stands as a listed miss in
 signoff/pending; the bench's check of a settled envelope is kept as it is.
 
+That check is now the figure keyed_settle_pct with a project row of its own, keyed_settle (at most
+3 %), and the bench prints it and goes on to carrier_error. On the patched copy the fault fails
+carrier_error at tt (0.9276 %, with keyed_settle 6.8313 %) and at slow (0.7149 %), but at fast it
+reads 0.3448 %, under the limit. There code 16 reads 2.5964 GHz against 2.5959 GHz at code 0, so
+bit 4 adds nothing when it is set, and the search still ends within 0.5 % of 2.45 GHz
+(single-bench calibration runs of 2026-12-25 on a patched copy of commit ca00d6d). It stays a
+listed miss. The bank's second planted fault, bit 5's switch row on bit 4's driver, fails
+carrier_error at every corner.
+
+The model searched on the carrier that is sent
+----------------------------------------------
+
+The calibration bench fitted the model from records with the driver driving, while the logic
+searches with it quiet, so carrier_error could not see the offset between the two. Records with
+done held low read the quiet carrier 0.1155, 0.0688, 0.0367 and 0.0077 % above the driving one at
+codes 0, 16, 32 and 63 at tt, so the offset is not constant over the code (Real-number model, Fit
+of the quiet offset). A first cut drew a line through codes 0 and 32 and read carrier_error
+0.1758 % at slow against 0.1473 % before. The two errors add up to about one step at slow, so the
+search had ended on the code on the other side of 2.45 GHz. The slow target lies near the middle
+of those two codes, where a small change of the offset can move the final code. The model now runs
+at a quiet carrier offset by a line through codes 16 and 32 whenever the driver's key is low, and
+its error is read at the driving carrier. carrier_error reads 0.0343, 0.1473 and 0.0263 % at tt,
+slow and fast (single-bench calibration runs of 2026-12-25 on commit ca00d6d).
+
+A negative rise delay stopped the bench
+---------------------------------------
+
+With a planted fault that leaves code 32 with no bank unit on (bit 5's switch row on bit 4's
+driver), the keyed run at slow grew slowly and was still moving when data fell (keyed_settle
+5.7058 %). The logistic through its 10 and 90 % points then started 0.41 ns before the enable
+edge, the model refused the negative delay, and the bench stopped without carrier_error. The fit
+now gives such a rise no delay, so the model runs, and the same run fails keyed_settle and
+carrier_error (1.0797 %) with values (single-bench calibration run of 2026-12-25 on a patched copy
+of commit ca00d6d).
+
 Carrier records read before the coupled nodes settled
 -----------------------------------------------------
 
