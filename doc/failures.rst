@@ -403,11 +403,38 @@ Buffer bias from the low rail at slow
 -------------------------------------
 
 The bias bench starts every bias node at one rail and then the other, and compares them 30 ns after
-enable. With 5 and 10 kohm in the buffer's gate bias the spread at slow was 27.7 mV, and with 2.6
-and 5 kohm 15.9 mV, against 10 mV. From the low rail the buffer's gates rise from 0 V through
-their coupling capacitors, and the tank's common mode with them, and the oscillator starts some
-10 ns later than from the high rail; the buffer's tail then settles with the oscillator's common
-mode, and both runs meet within 1 mV only after about 40 ns. Filtering the buffer's gate line from
-the diode, with or without a capacitor on it, made the spread larger (15.5 and 24.7 mV in scratch
-runs). At enable the buffer always starts from the high rail, where every bias node sits while
-disabled.
+enable. With the buffer's gate bias on 5 and 10 kohm the spread at slow was 27.7 mV, and on 2 and
+4 kohm 14.0 mV, against 10 mV. From the low rail the core's own bias starts at 0 V and starves the
+pair, so the tank rises toward vdd and the oscillator starts only 14 to 18 ns after enable, against
+a few ns from the high rail. The buffer's output common mode then follows the tank's common mode as
+it settles, because its common-mode loop gain is 0.42 at slow (the buffer_loop bench), and both
+runs meet within 1 mV only after about 40 ns. The figure also moves with the simulator's steps: the
+same circuit with a MIM on the buffer's tail node read 4.8 mV in a scratch run and 14.2 mV in the
+bench. Feeding the buffer's gate line from the diode through 2 kohm made it 15.5 mV, and a capacitor
+on that gate line 10.4 mV. No change kept it under 10 mV in the bench, so bias_startup at slow stands
+in signoff/pending. At a real wake-up every bias node starts from the high rail, where it sits while
+disabled, and the high-rail runs settle within 1 mV of their final value by 25 ns.
+
+Oxide of the on switches
+------------------------
+
+The oxide row (at most 1.98 V across any gate oxide of the bank, the core and the driver) missed at
+fast by 17 mV: an on switch has its gate at vdd, 1.98 V, and the carrier's ripple takes its channel
+16 mV below vss (20 to 30 mV at ff, 1.98 V, 0 C with high passives). The search_oxide row missed by
+1.2 mV across the quiet loop clamps and, once the clamps moved, by 0.2 mV across the PMOS that pulls
+the quiet branches' gate bias up, whose gate key_drv rides a little under vss. Three changes were
+tried, each in short decks at fast derived from the tuning deck.
+
+1. The on bits' middle nodes held about 30 mV above vss, from a poly resistor at the foot of vmid's
+   divider, through the bank's m inverters. The bank's worst oxide fell from 1.9966 to 1.9668 V, but
+   the loop MIMs' switches, whose sources are on vss, kept 1.9956 V. Not kept.
+2. Each pair of loop MIM switches replaced by one switch across the pair, half as wide, with its
+   middle nodes biased like the bank's. The loop's common-mode swing then rides on the floating
+   middle nodes, and bit 5 read 2.107 V. Not kept.
+3. The gates of every on switch driven from vhigh, which vmid's current through a poly resistor
+   holds a few tens of mV under vdd while enabled and which rests at vdd while disabled: the bank's
+   b inverters take their PMOS source from it, and the loop switches get inverters of their own on
+   it. The quiet loop clamps and the quiet bias pull-up go to vhigh too. Kept: the tuning bench
+   reads oxide 1.9404 V at fast and 1.9498 V at ff, 1.98 V, 0 C with high passives, and the trim
+   bench search_oxide 1.9287 V at fast (single-bench runs of 2026-12-25). The disabled current at
+   fast rose from 1.83 to 2.04 uA, mostly the new inverters' leakage.
