@@ -59,12 +59,13 @@ xtd5 tail_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 
 xtb bias_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Off-bit middle nodes of the bank and the loop MIMs sit at vmid, so the carrier's
-* peaks stay under 1.98 V across every switch oxide. It is 0 V while disabled, and
-* its source is about 3 kohm, because at enable the off nodes of the bank take about
-* 4 pC from it and must be back before the first window, 190 ns later.
-xvsw vmid_top en_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xvtop vmid_top vmid vss sky130_fd_pr__res_high_po w=0.69 l=8
-xvbot vmid vss vss sky130_fd_pr__res_high_po w=0.69 l=20  $ 0.7 vdd, about 0.14 ma while enabled
+* peaks stay under 1.98 V across every switch oxide. vmid is held at vdd while
+* disabled, because at enable the tank falls by up to 1 V and carries the off
+* nodes of the bank down with it, which from 0 V forward-biased their junctions.
+* Its source is about 3 kohm, so that the nodes are back before the first window.
+xvtop vdd vmid vss sky130_fd_pr__res_high_po w=0.69 l=8
+xvbot vmid vmid_foot vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 0.7 vdd, about 0.14 ma while enabled
+xvsw vmid_foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvdec vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire load estimate
