@@ -624,40 +624,48 @@ test tuning-13 {a carrier whose frequency still moves in the window fails} -body
     list $status [string match {*code 8: carrier not settled, the halves of the window differ by*} $output]
 } -result {1 1}
 
-# keying post: en rises at 20 ns and the tank starts with it; done raises drive at 80 ns and the
-# loop starts; data falls at 520 ns and rises at 1020 ns, and en falls at 1520 ns. Tank 0.9 V and
-# loop 5.6 mA, each with a floor of 1e-3 of its level, rise 4 ns, fall 3 ns. data is the
-# oscillator's key (high before done) and drive the driver's.
+# keying post: en rises at 20 ns and the tank starts with it at the reset code 0; START steps the
+# code to 32 at 82.5 ns and the tank's level by 10 %; done raises drive and steps the code to 63 at
+# 160 ns, and the loop starts; data falls at 520 ns and rises at 1020 ns, and en falls at 1520 ns.
+# Tank 0.9 V and loop 5.6 mA, each with a floor of 1e-3 of its level, rise 4 ns, fall 3 ns. data is
+# the oscillator's key (high before done) and drive the driver's.
 
 set keying_amplitude 5.6e-3
 set keying_floor 5.6e-6
 set keying_time [cases::grid 0 1.6e-6 10e-12]
 set keying_en [cases::logic $keying_time {20e-9 1520e-9} 0 1.8 100e-12]
 set keying_data [cases::logic $keying_time {520e-9 1020e-9} 1 1.8 100e-12]
-set keying_drive [cases::logic $keying_time {80e-9 520e-9 1020e-9} 0 1.8 100e-12]
-set keying_tank [cases::keyed $keying_time $carrier 0.9 {{20e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 0.9e-3]
+set keying_drive [cases::logic $keying_time {160e-9 520e-9 1020e-9} 0 1.8 100e-12]
+set keying_tank [lmap time $keying_time value [cases::keyed $keying_time $carrier 0.9 \
+    {{20e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 0.9e-3] {
+    expr {$time < 82.5e-9 ? $value : 1.1 * $value}
+}]
 set keying_current [cases::keyed $keying_time $carrier $keying_amplitude \
-    {{80e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
-set keying_columns {time iloop vd en data drive}
+    {{160e-9 520e-9} {1020e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
+set keying_low_bits [cases::logic $keying_time {160e-9} 0 1.8 100e-12]
+set keying_code [concat [lrepeat 5 $keying_low_bits] [list [cases::logic $keying_time {82.5e-9} 0 1.8 100e-12]]]
+set keying_columns {time iloop vd en data drive b0 b1 b2 b3 b4 b5}
 set keying_directory [file join $work keying]
 file mkdir $keying_directory
-cases::write [file join $keying_directory keying.txt] $keying_columns \
-    [list $keying_time $keying_current $keying_tank $keying_en $keying_data $keying_drive]
+cases::write [file join $keying_directory keying.txt] $keying_columns [concat \
+    [list $keying_time $keying_current $keying_tank $keying_en $keying_data $keying_drive] $keying_code]
 
-# mean squares over the on bits (440 ns from done and 500 ns from the data rise) and over the
+# mean squares over the on bits (360 ns from done and 500 ns from the data rise) and over the
 # 500 ns off bit, from the integrals of the envelopes
-set on_square [expr {(($keying_amplitude + $keying_floor) ** 2 * 940e-9
+set on_square [expr {(($keying_amplitude + $keying_floor) ** 2 * 860e-9
     - 2 * 2 * $keying_amplitude * ($keying_amplitude + $keying_floor) * 4e-9
-    + 2 * $keying_amplitude ** 2 * 2e-9) / 940e-9 / 2}]
+    + 2 * $keying_amplitude ** 2 * 2e-9) / 860e-9 / 2}]
 set off_square [expr {($keying_amplitude ** 2 * 1.5e-9 + 2 * $keying_amplitude * $keying_floor * 3e-9
     + $keying_floor ** 2 * 500e-9) / 500e-9 / 2}]
 
-test keying-1 {figures of a known keyed carrier} -body {
+test keying-1 {figures of a known keyed carrier, the tank's level read before START} -body {
     lassign [post keying_post.tcl $keying_directory 1.8] status output
     set result [figures $output]
     set rise [expr {-4 * log(0.1 * 1.001)}]
     set fall [expr {-3 * log(0.1 - 0.9 * 1e-3)}]
     list $status [dict keys $result] \
+        [dict get $result code_reset] [dict get $result code_search] [dict get $result code_found] \
+        [absolute [dict get $result start_ns] 62.5 0.05] \
         [absolute [dict get $result rise_enable_ns] $rise 0.3] \
         [absolute [dict get $result rise_done_ns] $rise 0.3] \
         [absolute [dict get $result rise_data_ns] $rise 0.3] \
@@ -666,14 +674,14 @@ test keying-1 {figures of a known keyed carrier} -body {
         [absolute [dict get $result on_off_db] [expr {10 * log10($on_square / $off_square)}] 0.05] \
         [relative [dict get $result on_ma_rms] [expr {sqrt($on_square) * 1e3}] 2e-3] \
         [relative [dict get $result search_ma_rms] [expr {$keying_floor / sqrt(2.0) * 1e3}] 2e-2]
-} -result {0 {rise_enable_ns rise_done_ns rise_data_ns fall_data_ns fall_enable_ns on_off_db on_ma_rms search_ma_rms} ok ok ok ok ok ok ok ok}
+} -result {0 {code_reset code_search code_found start_ns rise_enable_ns rise_done_ns rise_data_ns fall_data_ns fall_enable_ns on_off_db on_ma_rms search_ma_rms} 0 32 63 ok ok ok ok ok ok ok ok ok}
 
 test keying-2 {a data pin that never rises again fails} -body {
     set directory [file join $work keying_stuck]
     file mkdir $directory
-    cases::write [file join $directory keying.txt] $keying_columns [list $keying_time $keying_current \
-        $keying_tank $keying_en [cases::logic $keying_time {520e-9} 1 1.8 100e-12] \
-        [cases::logic $keying_time {80e-9 520e-9} 0 1.8 100e-12]]
+    cases::write [file join $directory keying.txt] $keying_columns [concat [list $keying_time \
+        $keying_current $keying_tank $keying_en [cases::logic $keying_time {520e-9} 1 1.8 100e-12] \
+        [cases::logic $keying_time {160e-9 520e-9} 0 1.8 100e-12]] $keying_code]
     post keying_post.tcl $directory 1.8
 } -match glob -result {1 {*no data rise after*}}
 
@@ -685,14 +693,34 @@ test keying-4 {a missing supply fails} -body {
     post keying_post.tcl $keying_directory {}
 } -match glob -result {1 {*SIGNOFF_VDD is not set*}}
 
-test keying-5 {a carrier that is never keyed off fails} -body {
+test keying-5 {a carrier that is never keyed off fails, after the figures it has} -body {
     set directory [file join $work keying_always_on]
     file mkdir $directory
-    set current [cases::keyed $keying_time $carrier $keying_amplitude {{80e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
-    cases::write [file join $directory keying.txt] $keying_columns \
-        [list $keying_time $current $keying_tank $keying_en $keying_data $keying_drive]
+    set current [cases::keyed $keying_time $carrier $keying_amplitude {{160e-9 1520e-9}} 4e-9 3e-9 $keying_floor]
+    cases::write [file join $directory keying.txt] $keying_columns [concat \
+        [list $keying_time $current $keying_tank $keying_en $keying_data $keying_drive] $keying_code]
+    lassign [post keying_post.tcl $directory 1.8] status output
+    list $status [dict exists [figures $output] rise_enable_ns] \
+        [string match {*fall_data_ns: envelope is not below 10 % *} $output]
+} -result {1 1 1}
+
+test keying-6 {a code held through the whole record, with no START, fails} -body {
+    set directory [file join $work keying_no_start]
+    file mkdir $directory
+    cases::write [file join $directory keying.txt] $keying_columns [concat \
+        [list $keying_time $keying_current $keying_tank $keying_en $keying_data $keying_drive] \
+        [lrepeat 6 [lrepeat [llength $keying_time] 0.0]]]
     post keying_post.tcl $directory 1.8
-} -match glob -result {1 {*envelope is not below 10 % *}}
+} -match glob -result {1 {*no code step after enable after*}}
+
+test keying-7 {a code that steps between START and done fails} -body {
+    set directory [file join $work keying_extra_step]
+    file mkdir $directory
+    set code [lreplace $keying_code 0 0 [cases::logic $keying_time {120e-9 160e-9} 0 1.8 100e-12]]
+    cases::write [file join $directory keying.txt] $keying_columns [concat \
+        [list $keying_time $keying_current $keying_tank $keying_en $keying_data $keying_drive] $code]
+    post keying_post.tcl $directory 1.8
+} -match glob -result {1 {*the code steps at 1.2e-7 s, neither at START*}}
 
 test reader-scale-1 {a frequency-scale file reads with its scale named} -body {
     set path [makeFile "frequency inoise\n2.3e9 1e-11\n2.5e9 2e-11" density.txt]
