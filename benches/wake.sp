@@ -40,15 +40,20 @@ meas tran vmid_before avg v(xdut.xtx.vmid) from=300n to=350n
 meas tran switch_vds avg @m.xdut.xtx.xkeying.xvsw.msky130_fd_pr__nfet_01v8[vds] from=350n to=400n
 let cold_drift = abs(vmid_settled - vmid_before)
 
-* lowest instant of any off bank middle node, bit 5 until START and the others to the window
+* extremes of every off bank middle node, bit 5 until START and the others to the window
 let cold_low = 10
+let cold_high = 0
 foreach node sp0 sp1 sp2 sp3 sp4 sn0 sn1 sn2 sn3 sn4
   meas tran low min v(xdut.xtx.xbank.$node) from=2n to=132n
+  meas tran high max v(xdut.xtx.xbank.$node) from=2n to=132n
   let cold_low = (cold_low + low - abs(cold_low - low)) / 2
+  let cold_high = (cold_high + high + abs(cold_high - high)) / 2
 end
 foreach node sp5 sn5
   meas tran low min v(xdut.xtx.xbank.$node) from=2n to=64.5n
+  meas tran high max v(xdut.xtx.xbank.$node) from=2n to=64.5n
   let cold_low = (cold_low + low - abs(cold_low - low)) / 2
+  let cold_high = (cold_high + high + abs(cold_high - high)) / 2
 end
 
 * Each off pair is judged by its common mode, because a 10 ns mean of one node keeps a few mV of
@@ -87,9 +92,12 @@ meas tran vmid_before avg v(xdut.xtx.vmid) from=300n to=350n
 let warm_drift = abs(vmid_settled - vmid_before)
 
 let warm_low = 10
+let warm_high = 0
 foreach node sp0 sp2 sp3 sp5 sn0 sn2 sn3 sn5
   meas tran low min v(xdut.xtx.xbank.$node) from=2n to=132n
+  meas tran high max v(xdut.xtx.xbank.$node) from=2n to=132n
   let warm_low = (warm_low + low - abs(warm_low - low)) / 2
+  let warm_high = (warm_high + high + abs(warm_high - high)) / 2
 end
 
 let pair0 = (v(xdut.xtx.xbank.sp0) + v(xdut.xtx.xbank.sn0)) / 2
@@ -121,6 +129,9 @@ let off_node_low_v = (cold_low_v + warm_low - abs(cold_low_v - warm_low)) / 2
 echo "off_node_low_cold_v = $&cold_low_v"
 echo "off_node_low_warm_v = $&warm_low"
 echo "off_node_low_v = $&off_node_low_v"
+let cold_high_v = {$cold_plot}.cold_high
+let off_node_high_v = (cold_high_v + warm_high + abs(cold_high_v - warm_high)) / 2
+echo "off_node_high_v = $&off_node_high_v"
 echo "vmid_drift_mv = $&vmid_drift_mv"
 echo "wake_cold_mv = $&wake_cold_mv"
 echo "wake_warm_mv = $&wake_warm_mv"

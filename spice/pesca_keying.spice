@@ -62,10 +62,11 @@ xtb bias_drv gate_drv vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.2 nf=12 ad=6.96 a
 * peaks stay under 1.98 V across every switch oxide. vmid is held at vdd while
 * disabled, because at enable the tank falls by up to 1 V and carries the off
 * nodes of the bank down with it, which from 0 V forward-biased their junctions.
-* Its source is about 3 kohm, so that the nodes are back before the first window.
-xvtop vdd vmid vss sky130_fd_pr__res_high_po w=0.69 l=8
-xvbot vmid vmid_foot vss sky130_fd_pr__res_high_po w=0.69 l=18.6  $ 0.7 vdd, about 0.14 ma while enabled
-xvsw vmid_foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its source is about 0.9 kohm, because at fast the off nodes start above vmid and
+* a softer vmid let the small bits meet the carrier's first full swing above 1.98 V.
+xvtop vdd vmid vss sky130_fd_pr__res_high_po w=2.07 l=8
+xvbot vmid vmid_foot vss sky130_fd_pr__res_high_po w=2.07 l=18.6  $ 0.7 vdd, about 0.4 ma while enabled
+xvsw vmid_foot en vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xvdec vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire load estimate
