@@ -35,7 +35,8 @@ Records
      - 0.98 us at a 5 ps maximum step
      - the two 8-cycle windows of the logic
    * - keying
-     - 1.6 us at a 5 ps maximum step, done 60 ns after en
+     - 1.6 us at a 5 ps maximum step, code 0 until START 62.5 ns after en, then 32, and 63 with
+       done 140 ns after en
      - the whole record
    * - drift
      - two runs of 50 ns, 4 ps step
@@ -50,8 +51,9 @@ Records
      - 0.3 us at a 1 ns step
      - 200 to 300 ns
    * - wake
-     - 200 ns at a 10 ps step
-     - 190 ns
+     - two runs of 400 ns at a 10 ps step, a cold wake-up (code 0, then 32 at START) and a warm
+       one at code 18
+     - 120 to 130 ns after en; vmid 300 to 400 ns
    * - prescaler_bias
      - two runs of 30 ns at a 5 ps step
      - 25 to 30 ns

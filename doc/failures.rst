@@ -349,3 +349,73 @@ the carrier 0.018 % low at slow against a 40 to 60 ns window (scratch decks of 2
 code now starts with its tank held at its oscillating common mode, interpolated between codes 0
 and 63, and is flat from about 5 ns; a 6 to 18 ns window reads within 0.004 % of the settled
 carrier, and the records are 18 ns long (CI time).
+
+The enable step forward-biased the off middle nodes
+----------------------------------------------------
+
+While disabled, vmid was at 0 V, so the off middle nodes of the bank sat at 0 V under a tank held at
+vdd. At enable the tank falls to its oscillating common mode, and the unit MIMs carried the off
+nodes below vss with it: at slow and code 0 the nodes of bits 3 to 5 reached -0.61 to -0.69 V, where
+their junctions conduct, and the off switches, their gates at vss, loaded the tank. The keying bench
+had hidden it by holding code 63 from enable. With the code driven as pesca_cal drives it (code 0
+from reset until START, 62.5 ns after en, then 32, and 63 at done) the keying bench read rise_enable
+24.70 ns at slow, and the wake bench, judged against vmid's settled level, read 22.1 mV for a cold
+wake-up and 163.6 mV for a warm one at code 18, whose bit-5 pair was still climbing when the first
+window opened (single-bench runs of 2026-12-25 at slow, these two benches on the circuits of commit
+1d05b75).
+
+vmid's divider is now switched at its foot by an NMOS on en rather than at its top by a PMOS, so the
+top resistor holds vmid at vdd while disabled, with no current, and the enable step takes the off
+nodes from vdd down to about vmid. The foot resistor was shortened from 20 to 18.6 um to keep vmid's
+level with the switch at its foot (1.1124 V at slow against 1.1123 V before).
+
+With the divider at its first size, about 2.6 kohm, the off nodes still met an oxide hazard at the
+fast crossings. There they start above vmid after the enable step, and their recovery current
+through the bias resistors held vmid up for some 10 ns, which the small bits, with their short time
+constants, followed. The carrier reaches its full swing within about 5 ns, so the middle node of bit
+0 peaked at 2.069 V over a gate at vss at ff, 1.98 V, 0 C with high passives (a scratch deck of
+2026-12-25, the transmitter at code 0 enabled at 2 ns). The divider is now three times wider, about
+0.9 kohm and 0.4 mA while enabled, and the same deck reads 1.980 V on bit 0. The highest off node,
+1.994 V on bit 5, comes 0.6 ns after en, when the tank itself rises to 1.999 V as the hold switches
+let go of it.
+
+The keying and wake benches read these figures with the mended divider (single-bench runs of
+2026-12-25 on the circuits and benches of commit d0580ec):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - rise_enable at code 0, before START (ns)
+     - 2.91
+     - 5.60
+     - 2.55
+   * - wake_offset, the worse of cold and warm (mV)
+     - 0.24
+     - 0.23
+     - 0.05
+   * - Lowest off bank node from enable to the first window (V)
+     - 0.894
+     - 0.734
+     - 1.016
+   * - Highest off bank node from enable to the first window (V)
+     - 1.810
+     - 1.626
+     - 1.991
+   * - vmid settled (V)
+     - 1.2361
+     - 1.1124
+     - 1.3617
+   * - Active power (mW)
+     - 10.84
+     - 8.39
+     - 14.14
+
+The disabled current at fast went from 1.934 to 1.779 uA, and the parts of that change were not
+traced. The divider's 0.28 mA more while enabled costs about 0.5 mW at tt.
+
+The earlier wake bench also judged the nodes at 190 ns, while the logic opens its first window two
+reference cycles after START, 125 to 156 ns after en, so the bench now reads them at 125 ns.
