@@ -396,7 +396,7 @@ foreach {bit switch} $switches {
             stack [expr {$x - 0.22}] $vmid_y 1 3 -0.8
         } elseif {$x == $x_b} {
             rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $vhigh_y
-            stack [expr {$x - 0.22}] $vhigh_y 1 3 -0.8
+            stack [expr {$x - 0.22}] $vhigh_y 1 3 -0.45
         } else {
             rect m1 [expr {$x - 0.335}] [expr {$pmos_bottom + $p}] [expr {$x - 0.105}] $rail_vdd
         }
