@@ -24,12 +24,13 @@ Records
      - 6 to 18 ns, prescaler periods from 6 ns
    * - trim
      - six or seven search runs of 30 ns with the driver quiet, and the found code again driving
-       to 60 ns, 4 ps step
+       to 60 ns (to 30 ns in a mismatch sample, three at slow), 4 ps step
      - carrier 15 to 30 ns, loop current 45 to 60 ns
    * - calibration
      - codes 0 and 63 primed for 10 ns each; codes 0 and 2^k of 18 ns from their oscillating common
-       mode, one keyed run of 54 ns and, at the nominal corners only, codes 21 and 42 of 18 ns, 4 ps
-       step; then the logic bench around the model in Icarus
+       mode, codes 16 and 32 again with the driver quiet, one keyed run of 54 ns and, at the nominal
+       corners only, codes 21 and 42 of 18 ns, 4 ps step; then the logic bench around the model in
+       Icarus
      - carrier 6 to 18 ns; the keyed run's whole envelope
    * - cosim
      - 0.98 us at a 5 ps maximum step
@@ -59,6 +60,9 @@ Records
      - 25 to 30 ns
    * - prescaler_loop
      - operating points and AC runs of the five broken loops
+     - 100 kHz to 100 GHz
+   * - buffer_loop
+     - operating points and two AC runs of the buffer's broken common-mode loop
      - 100 kHz to 100 GHz
 
 An oscillating tank sits above its operating point in common mode, by about 0.17 V at slow and code
@@ -127,17 +131,16 @@ at 2 ps.
 Whole run
 ---------
 
-The CI run of 2026-12-25 on commit f981039 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
-timed by ``/usr/bin/time -v``) took 21 min 23 s of wall time and 116 CPU minutes (6905 s of user
-and 73 s of system time) on 8 cores, and exited 0. Its spec check of signoff/pesca.toml took
-1054 s and ended OPEN, and its fault check took 185 s. signoff starts the runs in the order of the
-rows that first name their bench, so the keying runs, whose rows come after those of the tuning,
-calibration, trim and cosim benches, start when those runs have left a core free, and they set the
-end of the spec check. The CPU minutes of each bench below are the sums over its run folders of
-the span from the first file written to the last, each run on one ngspice thread while others
-shared the eight cores. The cosim run's folder is written when the spec check starts, so its span
-is not its CPU time; the process table of the CI run of 03d8944, sampled every 15 s, gave 7 CPU
-minutes from 7.7 to 14.9 min, and its end in this run is at 14.8 min.
+The CI run of 2026-12-25 on commit 3a799a9 (``HOME=$(mktemp -d) bash .ci/run`` in a clean clone,
+timed by ``/usr/bin/time -v``) took 25 min 54 s of wall time and 154 CPU minutes (9135 s of user
+and 98 s of system time) on 8 cores, and exited 0. Its spec check of signoff/pesca.toml took
+1216 s and ended OPEN, and its fault check took 273 s and caught all four faults. signoff starts
+the runs in the order of the rows that first name their bench, so the keying runs, whose rows come
+after those of the tuning, calibration, trim and cosim benches, start when those runs have left a
+core free, and they set the end of the spec check. The CPU minutes of each bench below are the sums
+over its run folders of the span from the first file written to the last, each run on one ngspice
+thread while others shared the eight cores. The cosim run's folder is written when the spec check
+starts, so its span is its wall time, not its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -146,86 +149,62 @@ minutes from 7.7 to 14.9 min, and its end in this run is at 14.8 min.
      - Runs
      - CPU minutes
      - Start and end in the spec check (min)
-   * - tuning
-     - 3 corners and 3 x 5 mismatch samples, 1.7 to 2.1 min each
-     - 33
-     - 0.3 to 5.6
    * - calibration
-     - 3 corners and 3 x 5 mismatch samples, 1.4 to 2.1 min each
-     - 30
-     - 3.9 to 9.1
-   * - trim
+     - 3 corners and 3 x 5 mismatch samples
+     - 38.8
+     - 4.4 to 10.9
+   * - tuning
+     - 3 corners and 3 x 5 mismatch samples
+     - 35.4
+     - 0.6 to 6.3
+   * - keying
      - 3 corners
-     - 6
-     - 7.4 to 9.6
+     - 28.9
+     - 10.6 to 20.9
    * - cosim
      - tt
-     - about 7 (run of 03d8944)
-     - to 14.8
-   * - keying
-     - 3 corners, 8.0 to 8.9 min each
-     - 26
-     - 8.9 to 17.9
-   * - noise, drift and wake
+     - at most 17.4 (wall time of its folder)
+     - to 17.4
+   * - trim
+     - 3 corners and 3 mismatch samples at slow
+     - 11.2
+     - 9.0 to 14.3
+   * - wake
+     - 3 corners
+     - 8.9
+     - 13.0 to 17.0
+   * - drift and noise
      - 3 corners each
-     - 5
-     - 9.3 to 11.4
+     - 3.9
+     - 10.9 to 12.4
    * - flow
      - once (OpenROAD on two cores, both Liberty corners)
-     - 2
-     - 9.1 to 11.1
-   * - bias, prescaler_bias and prescaler_loop
+     - 2.1
+     - 10.9 to 13.0
+   * - bias, buffer_loop, prescaler_bias and prescaler_loop
      - 3 corners each
-     - 2
-     - 11.1 to 11.6
+     - 1.7
+     - 14.3 to 15.9
    * - idle and reset
      - fast; once
      - under 0.1
      -
-   * - the three planted faults of signoff/pesca.toml
-     - the bank fault rebuilds the layout and runs the calibration bench at three corners
-     - 3.1 of wall time
+   * - the four planted faults of signoff/pesca.toml
+     - the two bank faults rebuild the layout and run the calibration bench at three corners
+     - 4.6 of wall time
      -
    * - drawn blocks (DRC, LVS, extraction, their benches and the bank's planted fault)
      - once each
      - about 1 of wall time
      -
 
-The CI run of 2026-12-24 on commit 03d8944, the first with these records, took 22 min 26 s of
-wall time and 121 CPU minutes (7187 s of user and 76 s of system time), spec check 1099 s and
-faults 197 s, with tuning 33, calibration 33, trim 6 and keying 27 CPU minutes. The runs of
-4b31584 and 82d27d6 below wrote a spec/values.csv identical to it. The run of f981039, whose only
-change to a bench writes the kick source in one place and leaves every deck as it was (its decks
-were compared with those of the run before), agrees with it on every tuning, calibration, trim,
-keying and oxide row that was compared. On a machine with 2 cores, 116 CPU minutes come to about
-58 minutes of wall time.
+Against the run of f981039 before this work (116 CPU minutes, 21 min 23 s), the calibration bench
+grew by its two quiet records, the trim bench by its mismatch samples, the wake bench by its
+longer cold and warm records, and every record by the driver's buffer. On a machine with 2 cores,
+154 CPU minutes come to about 77 minutes of wall time.
 
-The CI run of 2026-12-24 on commit 4b31584, which changes only documents, took 21 min 58 s of
-wall time and 118 CPU minutes (7032 s of user and 75 s of system time), spec check 1073 s and
-faults 200 s, exited 0 and wrote a spec/values.csv identical to that of 03d8944.
-
-The CI run of 2026-12-25 on commit 82d27d6, which changes only signoff/pending and documents, took
-29 min 10 s of wall time and 132 CPU minutes (7841 s of user and 84 s of system time), spec check
-1481 s and faults 212 s, exited 0 and wrote the same spec/values.csv. Its runs kept 4.5 cores busy
-on average against 5.4 in the run of 03d8944, and its tuning run folders span 2.3 to 5.7 min against
-1.6 to 2.2; it started a minute after three single-bench keying runs and a stopped CI run had ended,
-and the cause was not traced. The wall time on this machine therefore moves by about a third from
-run to run with the same work.
-
-The CI run of 2026-12-24 on commit e7fba69, with the same circuits and the earlier records
-(every code from its operating point, 30 ns, window 15 to 30 ns), took 28 min 15 s of wall time and
-142 CPU minutes (8471 s of user and 79 s of system time), spec check 1394 s and faults 250 s,
-while short scratch decks ran beside it on the same machine. Its tuning runs took 2.3 to 2.5 CPU
-minutes each (process table), and its keying runs started at 13.6 min. The runs of commits
-835fa6c and 4d147cf on the same circuits and records had taken 40 min 36 s and 217 CPU minutes,
-and 40 min 45 s and 221 CPU minutes, with tuning runs of about 3.6 min; what else ran on the
-machine then was not recorded, and the difference was not traced further.
-
-The record that the tuning and calibration benches both need (codes 0 and 2^k) is still made by
-each of them: signoff names every figure by the bench that prints it, benches share no results,
-and the rows of both benches are locked, so one bench cannot print the other's figures.
-signoff/pending lists it as shared_record.
-
-Before the joined fingers and the 4 ps step, the CI run of 2026-12-24 on commit 5512557 took 67
-minutes of wall time and 393 CPU minutes, of which the tuning runs took 222 (12 to 13 min each) and
-the keying runs 85.
+The CI run of 2026-12-25 on commit 6500700, one commit earlier with the same circuits but for the
+position of the vias on the bank's vhigh line, took 26 min 34 s and 149 CPU minutes. Its spec check
+wrote the same figures but one (carrier_on_transistors at tt, 0.0336 against 0.0337 %). Its fault
+check failed, because the planted fault of bank bit 4 then shorted the inverter's riser to vhigh and
+its build did not pass LVS, so the vias were moved (Design failures).

@@ -42,13 +42,11 @@ are the other combinations that its ranges allow, and they are run outside CI by
 Runs
 ----
 
-The tuning figures below come from ``make crossings CROSSING_BENCHES=tuning`` of 2026-12-24 on
-commit 03d8944, the design and benches of the README's CI run, with the pairs' computed gate
-resistance in the joined netlist, the 4.8 um fixed MIM of the bank, vmid and the quiet search's
-compensation, and each code started at its oscillating common mode (CI time). The core and the
-bank are extracted with their fingers joined, as in CI. The keying, trim and idle tables further down come
-from ``make crossings`` on commit ffdfbb8, before these changes, and were not run again on the
-current design.
+Every figure below comes from ``signoff sim tools/crossings.toml BENCH --corner CORNER --samples 0
+-j 1`` at each crossing, the run that ``make crossings`` makes for each bench and corner, started
+seven at a time on commit 6500700 on 2026-12-25 (build/crossings/). That commit holds the driver's
+buffer, the re-centred band, vhigh and vmid as they are now. The core and the bank are extracted
+with their fingers joined, as in CI.
 
 Tuning
 ------
@@ -61,189 +59,183 @@ Tuning
      - Bottom (GHz)
      - Largest step (%)
      - Smallest step (%)
-     - Division
-     - Bank oxide, code 0 (V)
-     - Bank oxide, code 63 (V)
-     - Driver oxide, code 0 (V)
-     - Driver oxide, code 63 (V)
+     - Oxide (V)
    * - ss_cold_low_passives
-     - 2.6561
-     - 2.3661
-     - 0.249
-     - 0.192
-     - 16
-     - 1.415
-     - 1.643
-     - 1.666
-     - 1.639
+     - 2.6483
+     - 2.3607
+     - 0.231
+     - 0.190
+     - 1.6016
    * - ff_low_vdd_hot
-     - 2.5745
-     - 2.2625
-     - 0.245
-     - 0.173
-     - 16
-     - 1.426
-     - 1.639
-     - 1.660
-     - 1.639
+     - 2.5678
+     - 2.2552
+     - 0.247
+     - 0.183
+     - 1.5993
    * - ff_cold_high_passives
-     - 2.5793
-     - 2.1964
-     - 0.309
-     - 0.222
-     - 16
-     - 1.756
-     - 2.008
-     - 2.008
-     - 1.996
-   * - ss_hot
-     - 2.5929
-     - 2.2699
-     - 0.253
-     - 0.184
-     - 16
-     - 1.425
-     - 1.643
-     - 1.672
-     - 1.642
-   * - ff_hot_high_passives
-     - 2.5442
-     - 2.1738
+     - 2.5640
+     - 2.1848
      - 0.305
-     - 0.202
-     - 16
-     - 1.443
-     - 1.641
-     - 1.668
-     - 1.639
+     - 0.228
+     - 1.9565
+   * - ss_hot
+     - 2.5887
+     - 2.2645
+     - 0.253
+     - 0.198
+     - 1.6029
+   * - ff_hot_high_passives
+     - 2.5388
+     - 2.1675
+     - 0.298
+     - 0.233
+     - 1.6171
 
 The limits are at least 2.5235 GHz for the top, at most 2.3765 GHz for the bottom and at most
-0.4 % for a step. The top at ff_hot_high_passives has 0.82 % of margin, the least of any corner:
-high MIM and the hot, low supply together lower the whole band. The bottom at ss_cold_low_passives
-has 0.44 %, because low MIM lifts the band. The bank's fixed MIM of 4.8 um, which followed a first cut of
-4.2 um (Design failures), leaves these two margins; no other size was run at the crossings.
+0.4 % for the largest step, and every crossing meets them. The bottom binds at
+ss_cold_low_passives (0.67 % under its limit) and the top at ff_hot_high_passives (0.60 % over it).
+The nfet gate capacitance on the tank that replaced the driving driver's load was sized for these
+two. The oxide figure is the largest gate oxide voltage of the bank, the core and the driver at
+codes 0 and 63. Its limit is 1.98 V, and ff_cold_high_passives comes nearest, 1.9565 V in the bank
+at code 63.
 
-The oxide row misses at ff_cold_high_passives: 2.008 V in the driver at code 0 and 2.008 V in the
-bank at code 63, where every bank switch is on with its gate at vdd. The bank's off switches stay
-at or under 1.756 V with their middle nodes at vmid. signoff/pending lists the row. The run of the
-same day with every code started from its operating point had read 2.018, 2.010 and 1.876 V: its
-records, saved from 4 ns, still held the off middle nodes and the coupled gates settling from the
-tank's common-mode step (CI time), and the settled records no longer do.
-
-Keying (commit ffdfbb8, not rerun)
-----------------------------------
+Trim
+----
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Rise after enable (ns)
-     - Rise after data (ns)
-     - Fall after data (ns)
-     - Fall after enable (ns)
-     - On/off (dB)
-     - Active power (mW)
-   * - ss_cold_low_passives
-     - 9.05
-     - 9.16
-     - 0.86
-     - 0.63
-     - 30.77
-     - 8.14
-   * - ff_low_vdd_hot
-     - 6.78
-     - 7.17
-     - 0.81
-     - 0.74
-     - 31.13
-     - 8.81
-   * - ff_cold_high_passives
-     - 6.84
-     - 7.83
-     - 0.98
-     - 0.51
-     - 31.74
-     - 12.27
-   * - ss_hot
-     - 8.06
-     - 8.57
-     - 0.67
-     - 0.63
-     - 30.51
-     - 8.39
-   * - ff_hot_high_passives
-     - 7.29
-     - 7.91
-     - 0.82
-     - 0.75
-     - 30.95
-     - 8.72
-
-Every rise and fall is well inside its 40 ns, and the active power within 35 mW. The on/off ratio
-is the tight row, 30.51 dB at ss_hot and 30.77 dB at ss_cold_low_passives against 30 dB, and it
-moves by about 0.4 dB with the carrier's phase at the data edges (Design failures).
-
-Trim and idle (commit ffdfbb8, not rerun)
------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code found
-     - Carrier (GHz)
-     - Error (%)
+     - Code
+     - Carrier error (%)
+     - search_offset (%)
      - Loop current (mA rms)
-     - Disabled current (uA)
+     - search_quiet (dB)
+     - search_oxide (V)
    * - ss_cold_low_passives
      - 41
-     - 2.4484
-     - 0.064
-     - 11.14
-     - 0.0006
+     - 0.0007
+     - 0.0013
+     - 9.48
+     - 57.45
+     - 1.5854
    * - ff_low_vdd_hot
-     - 20
-     - 2.4522
-     - 0.090
-     - 10.62
-     - 0.652
+     - 21
+     - 0.0531
+     - 0.0113
+     - 9.45
+     - 55.77
+     - 1.5852
    * - ff_cold_high_passives
-     - 16
-     - 2.4523
-     - 0.093
-     - 11.74
-     - 0.041
+     - 17
+     - 0.1109
+     - 0.0134
+     - 11.71
+     - 58.05
+     - 1.9368
    * - ss_hot
-     - 24
-     - 2.4487
-     - 0.053
-     - 10.70
-     - 0.009
+     - 25
+     - 0.0401
+     - 0.0089
+     - 9.68
+     - 55.41
+     - 1.5863
    * - ff_hot_high_passives
-     - 12
-     - 2.4471
-     - 0.118
-     - 10.33
-     - 0.652
+     - 13
+     - 0.0363
+     - 0.0197
+     - 9.97
+     - 55.09
+     - 1.5856
 
-The trim bench searches the code on the transistor transmitter, so the code found carries each
-crossing's MIM and transistor corner: 41 with low MIM at slow transistors, 12 with high MIM at fast
-transistors. The loop current holds at least 10.3 mA at every crossing against 4 mA, so the
-switched loop MIM follows the calibrated code there as it does at the specification's corners.
+The trim bench searches the code on the transistor transmitter with the driver quiet and reads the
+carrier and the loop current with it keyed at the found code. search_offset, the quiet carrier
+against the keyed one at that code, stays under 0.02 % at every crossing against the project's
+0.1 %. Before the buffer it read 0.2286 % at ff_cold_high_passives and 0.1222 % at
+ss_cold_low_passives (Design review, R39).
 
-signoff first refused the idle figure at ss_cold_low_passives, 0.0006 uA, as too small to be in
-uA. The idle bench prints its current in uA, and at ss and 0 C the disabled transmitter draws only
-junction and subthreshold leakage, so the idle bench in signoff/pesca.toml now lists the figure in
-``as_printed``; the rerun reads 0.000595 uA and meets the row.
+Keying
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rise_enable (ns)
+     - rise_done (ns)
+     - rise_data (ns)
+     - fall_data (ns)
+     - fall_enable (ns)
+     - on_off (dB)
+     - Active power (mW)
+   * - ss_cold_low_passives
+     - 6.19
+     - 9.91
+     - 9.03
+     - 0.68
+     - 0.86
+     - 35.38
+     - 12.07
+   * - ff_low_vdd_hot
+     - 3.98
+     - 8.03
+     - 7.50
+     - 0.56
+     - 0.61
+     - 34.51
+     - 12.78
+   * - ff_cold_high_passives
+     - 3.14
+     - 9.01
+     - 8.48
+     - 0.53
+     - 0.57
+     - 38.24
+     - 17.64
+   * - ss_hot
+     - 5.01
+     - 9.57
+     - 8.33
+     - 0.67
+     - 0.86
+     - 35.39
+     - 12.21
+   * - ff_hot_high_passives
+     - 4.00
+     - 8.94
+     - 8.27
+     - 0.54
+     - 0.69
+     - 35.66
+     - 12.52
+
+The keying bench runs the logic's code sequence (code 0 until START, 32, then 63 at done). Every
+rise and fall is well inside its 40 ns, on_off above its 30 dB and the active power within 35 mW.
+
+Idle
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Disabled current (uA)
+   * - ss_cold_low_passives
+     - 0.001
+   * - ff_low_vdd_hot
+     - 0.821
+   * - ff_cold_high_passives
+     - 0.053
+   * - ss_hot
+     - 0.013
+   * - ff_hot_high_passives
+     - 0.821
+
+The disabled current's limit is 5 uA at fast, 1.98 V, 70 C, and the crossings run at their own
+supply and temperature.
 
 Not run
 -------
 
-On the current design only the tuning bench ran at the crossings; the keying, trim and idle
-figures above are those of commit ffdfbb8. The calibration, cosim, noise,
-drift and bias benches and the mismatch samples were not run there.
-
-A first tuning and trim run at ff_hot_high_passives was made in a worktree that still held the
-planted bank fault (bit 4 gated from the first driver inverter) from a hand check of the fault. It
-read a step of 3.99 % and a reversal of 3.87 % at the carry from code 15 to 16, and was discarded
-and rerun on a clean checkout, which gave the figures above.
+The calibration, cosim, wake, bias, noise and drift benches were not run at the crossings, and no
+mismatch sample was run there.

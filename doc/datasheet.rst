@@ -2,8 +2,8 @@ PESCA datasheet
 ===============
 
 PESCA is a duty-cycled 2.45 GHz on-off-keyed beacon transmitter for a SKY130 microcontroller. A
-complementary cross-coupled LC oscillator drives an on-chip loop antenna through a complementary
-differential driver. Data keys the oscillator and the driver by switching their NMOS tails through
+complementary cross-coupled LC oscillator drives an on-chip loop antenna through a buffered
+complementary differential driver. Data keys the oscillator and the driver by switching their NMOS tails through
 1:5 current mirrors from a 0.4 mA reference, and the driver stays quiet until the carrier is
 calibrated. The carrier is tuned by a 6-bit binary
 MIM bank, and at every wake-up the calibration logic counts the prescaler's output against the
@@ -75,7 +75,7 @@ sky130_fd_sc_hd cells supplied at vdd and loads div with one flip-flop clock pin
      - input
      - asynchronous
      - Driver key. The driver drives the loop while en and drive are both high, and the loop is
-       clamped to vdd otherwise. Connect it to tx_drive of pesca_cal, which is low through the
+       clamped near vdd otherwise. Connect it to tx_drive of pesca_cal, which is low through the
        search, so the loop never radiates a trial code.
    * - b0 .. b5
      - input
@@ -225,13 +225,13 @@ The characteristics below are given at the specification's three corners.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of 2026-12-24 on commit 03d8944 (``bash .ci/run`` in a
+Every figure below comes from the CI run of 2026-12-25 on commit 3a799a9 (``bash .ci/run`` in a
 clean clone), as ``signoff run`` printed them and its run folders hold them. Its spec check ended
 OPEN with every failure listed in signoff/pending. Every transistor figure is from the whole
 transmitter in ngspice with the oscillator core and the capacitor bank extracted from their
 layouts, the parallel fingers of each transistor joined and the computed gate resistance of the
-core's pairs in series with their gates, and the keying circuit, the driver and the prescaler as
-schematics, written "extracted core and bank" below. The calibration figures come from the
+core's pairs in series with their gates, and the keying circuit, the driver with its buffer and the
+prescaler as schematics, written "extracted core and bank" below. The calibration figures come from the
 real-number model, whose parameters the calibration bench fits at each corner and mismatch sample
 from runs of the extracted core and bank, around the RTL of pesca_cal. A corner left empty is one
 at which the specification does not set the row. Limits are the specification's unless the row is
@@ -251,52 +251,52 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - Run
    * - Highest carrier (GHz), tuning_top
      - code 0
-     - 2.6055
-     - 2.5822
-     - 2.5992
+     - 2.5966
+     - 2.5800
+     - 2.5839
      - at least 2.5235
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Lowest carrier (GHz), tuning_bottom
      - code 63
-     - 2.2801
-     - 2.1767
-     - 2.3470
+     - 2.2716
+     - 2.1747
+     - 2.3327
      - at most 2.3765
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Largest step between adjacent codes (%), step_max
      - adjacent pairs among codes 0 to 4, 7 and 8, 15 and 16, 31 and 32
      - 0.254
-     - 0.352
-     - 0.200
+     - 0.345
+     - 0.197
      - at most 0.4
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Smallest step between adjacent codes (%), step_min
      - as step_max, signed along the code
-     - 0.181
-     - 0.243
-     - 0.109
+     - 0.192
+     - 0.287
+     - 0.123
      - at least 0
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Largest step with mismatch (%), step_max_mismatch
      - worst of 5 mismatch samples
      - 0.258
-     - 0.357
-     - 0.201
+     - 0.354
+     - 0.199
      - at most 0.4
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Smallest step with mismatch (%), step_min_mismatch
      - worst of 5 mismatch samples
-     - 0.176
-     - 0.243
-     - 0.104
+     - 0.193
+     - 0.285
+     - 0.123
      - at least 0
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Prescaler division, divide_min and divide_max
      - codes 0 and 63
      - 16
@@ -304,23 +304,23 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 16
      - exactly 16
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Carrier error after calibration (%), carrier_error
      - 2.45 GHz, target 1225, 256-cycle window
-     - 0.0343
-     - 0.1473
-     - 0.0263
+     - 0.0213
+     - 0.0638
+     - 0.0321
      - at most 0.5
      - model fitted to the extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Carrier error after calibration with mismatch (%), carrier_error_mismatch
      - worst of 5 mismatch samples, each fitted on its own
-     - 0.1146
-     - 0.1865
-     - 0.1180
+     - 0.1164
+     - 0.1049
+     - 0.0402
      - at most 0.5
      - model fitted to the extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Calibration time (us), calibration_time
      - from the rise of en to done, 256-cycle window
      - 49.243
@@ -328,15 +328,15 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 49.243
      - at most 60
      - model and pesca_cal RTL
-     - CI 03d8944
+     - CI 3a799a9
    * - Model against transistors (%), model_agreement
      - frequency at codes 21 and 42, which the fit does not use
-     - 0.0882
-     - 0.0421
-     - 0.0199
+     - 0.0785
+     - 0.0437
+     - 0.0134
      - at most 0.5
      - model and extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Failed checks of the logic bench, logic_bench
      - every case of the bench around the model
      - 0
@@ -344,39 +344,55 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0
      - 0
      - model and pesca_cal RTL
-     - CI 03d8944
+     - CI 3a799a9
    * - Checks of the logic bench, logic_bench_checks
      - as logic_bench
-     - 124
-     - 124
-     - 124
+     - 125
+     - 125
+     - 125
      - at least 7
      - model and pesca_cal RTL
-     - CI 03d8944
+     - CI 3a799a9
+   * - Keyed envelope's spread before data falls (%), keyed_settle
+     - calibration bench, code 32
+     - 1.062
+     - 1.934
+     - 0.039
+     - at most 3 (project)
+     - extracted core and bank
+     - CI 3a799a9
    * - Carrier error at the code found on transistors (%), carrier_on_transistors
      - 2.45 GHz, code searched with the driver quiet, carrier read with it driving
-     - 0.0558 (code 28)
-     - 0.1998 (code 18)
-     - 0.0225 (code 35)
+     - 0.0337
+     - 0.0507
+     - 0.0536
      - at most 0.5
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Quiet against driving carrier at the found code (%), search_offset
      - as carrier_on_transistors
-     - 0.0448
-     - 0.0492
-     - 0.0075
+     - 0.0087
+     - 0.0116
+     - 0.0038
      - at most 0.1 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
+   * - Quiet against driving carrier with mismatch (%), search_offset_mismatch
+     - worst of 3 mismatch samples
+     -
+     - 0.0115
+     -
+     - at most 0.1 (project)
+     - extracted core and bank
+     - CI 3a799a9
    * - Loop current during the search below the keyed level (dB), search_quiet
      - largest trial code against the found code driving
-     - 56.09
-     - 55.27
-     - 55.99
+     - 57.65
+     - 55.75
+     - 57.28
      - at least 40 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Search decisions right, closed_loop
      - two steps of pesca_cal through d_cosim, 8-cycle window
      - 2
@@ -384,127 +400,151 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      -
      - at least 2
      - extracted core and bank, pesca_cal RTL
-     - CI 03d8944
+     - CI 3a799a9
    * - Loop current (mA rms), loop_current
      - at the code found on transistors
      -
-     - 10.90
+     - 10.28
      -
      - at least 4
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Rise after enable (ns), rise_enable
-     - code 63, tank envelope to 90 % from a 10 mV differential imbalance
-     - 3.96
-     - 7.53
-     - 3.25
+     - code 0 until START, tank envelope to 90 % of code 0's level from a 10 mV differential imbalance
+     - 3.64
+     - 6.35
+     - 3.08
      - at most 40
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Loop rise at done (ns), rise_done
      - code 63, loop envelope to 90 % from the drive edge at done
-     - 5.51
-     - 8.81
-     - 3.44
+     - 8.97
+     - 12.20
+     - 6.16
      - at most 40 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Rise after data (ns), rise_data
      - code 63, loop envelope to 90 %
-     - 5.91
-     - 8.78
-     - 4.89
+     - 7.97
+     - 11.15
+     - 6.17
      - at most 40
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Fall after data (ns), fall_data
      - code 63, envelope down 20 dB
-     - 0.59
-     - 0.58
-     - 0.64
+     - 0.54
+     - 0.76
+     - 0.50
      - at most 40
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Fall after enable (ns), fall_enable
      - as fall_data
      - 0.70
-     - 0.84
-     - 0.49
+     - 1.00
+     - 0.59
      - at most 40
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Loop current on/off ratio (dB), on_off
      - code 63, 2 Mb/s, whole bits with their ring-down
-     - 34.74
-     - 33.01
-     - 33.67
+     - 36.44
+     - 34.30
+     - 38.54
      - at least 30
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Active power (mW), active_power
      - code 63, keyed on, from vdd with the iref source
-     - 10.36
+     - 14.79
      -
      -
      - at most 35
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Disabled supply current (uA), idle_current
      - en low, code 0, from vdd with the iref source
      -
      -
-     - 1.93
+     - 1.73
      - at most 5
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Largest gate-oxide voltage (V), oxide
      - codes 0 and 63, driver keyed, bank, core and driver
-     - 1.853
-     - 1.674
-     - 1.998
-     - at most 1.98 (project), missed at fast
+     - 1.779
+     - 1.630
+     - 1.947
+     - at most 1.98 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Largest gate-oxide voltage during the search (V), search_oxide
-     - quiet driver and its clamps
-     - 1.801
-     - 1.621
-     - 1.981
-     - at most 1.98 (project), missed at fast
+     - quiet driver, its buffer and its clamps
+     - 1.762
+     - 1.587
+     - 1.936
+     - at most 1.98 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Off middle nodes against vmid at the first window (mV), wake_offset
-     - 190 ns after enable
-     - 2.32
-     - 2.36
-     - 1.16
+     - 125 ns after enable, cold and warm wake-up
+     - 0.25
+     - 0.26
+     - 0.04
      - at most 10 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
+   * - vmid's drift between the last two 50 ns spans of the wake records (mV), wake_settled
+     - cold and warm wake-up
+     - 0.001
+     - 0.000
+     - 0.000
+     - at most 1 (project)
+     - extracted core and bank
+     - CI 3a799a9
+   * - Lowest off middle node of the bank from enable to the first window (V), wake_junction
+     - cold and warm wake-up
+     - 0.854
+     - 0.719
+     - 0.987
+     - at least 0 (project)
+     - extracted core and bank
+     - CI 3a799a9
    * - Bias settled from either rail (mV), bias_startup
      - code 32, 30 ns after enable
-     - 1.25
-     - 2.51
-     - 0.27
-     - at most 10 (project)
+     - 1.23
+     - 14.09
+     - 0.29
+     - at most 10 (project), missed at slow
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
+   * - Buffer's common-mode loop gain, peak (dB), buffer_loop_gain
+     - loop broken at both gates
+     - -17.5
+     - -7.7
+     - -19.1
+     - at most 0 (project)
+     - extracted core and bank
+     - CI 3a799a9
    * - Tail headroom, Vds less Vdsat (mV), tail_headroom
      - code 32, oscillating
-     - 364
-     - 262
-     - 547
+     - 400
+     - 270
+     - 611
      - at least 50 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Oscillator tail current (mA), osc_tail
      - code 32, oscillating
      - 1.90
      - 1.66
-     - 2.11
+     - 2.12
      - 1.6 to 2.4 (project)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Prescaler input stages settled from either rail (mV), prescaler_startup
      - 30 ns after enable
      - 0.0035
@@ -512,7 +552,7 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 0.0005
      - at most 10 (project)
      - schematic prescaler
-     - CI 03d8944
+     - CI 3a799a9
    * - Prescaler input stages' phase margin (degrees), prescaler_phase_margin
      - worst of five loops, each broken at its gate
      - 68.8
@@ -520,23 +560,23 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      - 78.3
      - at least 45 (project)
      - schematic prescaler
-     - CI 03d8944
+     - CI 3a799a9
    * - Phase noise (dBc/Hz), phase_noise
      - 1 MHz offset, code 32, estimate from .noise
-     - -114.6
-     - -114.1
+     - -114.7
+     - -114.2
      - -114.2
      - at most -100 (stretch)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Carrier drift (%), drift
      - 0 to 70 C, code 32
-     - 0.90
-     - 0.09
-     - 1.49
+     - 0.89
+     - 0.24
+     - 1.37
      - at most 0.3 (stretch)
      - extracted core and bank
-     - CI 03d8944
+     - CI 3a799a9
    * - Area (um2), core_area and bank_area
      - oscillator core, capacitor bank
      - 10462, 12635
@@ -544,19 +584,15 @@ marked as the project's own or as a stretch row, which is printed and gates noth
      -
      - none
      - drawn layout
-     - CI 03d8944
+     - CI 3a799a9
 
-Every row is met except the two oxide rows at fast and the drift stretch row. A switch that is on
-holds its gate at vdd, 1.98 V at fast, and the carrier's ripple takes its channel up to about 20 mV
-below vss, so the oxide rows miss by up to 18 mV (Design review, R28); the calibration at every
-wake-up removes the drift. At the codes that the quiet search finds (code 28 at tt, 18 at slow and
-35 at fast) the keying bench reads an on/off ratio of 33.35, 33.87 and 34.64 dB, a loop rise at done
-of 5.37, 8.01 and 3.20 ns, and a tank rise after enable of 5.42, 19.76 and 3.10 ns (single-bench
-keying runs of 2026-12-25 on commit 4b31584, outside CI). At slow and code 18 the tank grows to
-about 84 % of its level within 8 ns of enable and then creeps up over some 30 ns more, like the
-carrier records that start from the tank's common-mode step (CI time); its nodes were not traced in
-this run. At code 63, where every bank switch is on, it rises in 7.53 ns. The crossings of process,
-supply, temperature and passives beyond these corners are given in Crossings.
+Every row is met except bias_startup at slow and the drift stretch row. From the low rail the
+core's own bias starves its pair and the oscillator starts late, and the output common mode of the
+driver's buffer follows the tank's as it settles, so at slow the runs from the two rails are still
+14 mV apart 30 ns after enable and meet within 1 mV after about 40 ns (Design failures). A real
+wake-up starts every bias node from the high rail, where it sits while disabled. The calibration at
+every wake-up removes the drift. The crossings of process, supply, temperature and passives beyond
+these corners are given in Crossings.
 
 Calibration logic
 ~~~~~~~~~~~~~~~~~
@@ -575,23 +611,23 @@ derate.
    * - Routing violations, route_violations
      - 0
      - 0
-     - CI 03d8944
+     - CI 3a799a9
    * - Setup and hold slack at the slow Liberty corner (ns)
      - 2.172, 0.302
      - at least 0
-     - CI 03d8944
+     - CI 3a799a9
    * - Setup and hold slack at the fast Liberty corner (ns)
      - 4.431, 0.085
      - at least 0
-     - CI 03d8944
+     - CI 3a799a9
    * - Flip-flops
      - 78
      -
-     - CI 03d8944
+     - CI 3a799a9
    * - Unknown output bits after reset, reset_unknowns, with 10 bits checked
      - 0
      - 0
-     - CI 03d8944
+     - CI 3a799a9
 
 The reference clock is constrained at 32 MHz and div at 5.5 ns, the period of a 2.9 GHz carrier
 divided by 16. Calibration logic flow gives the constraints.
@@ -605,9 +641,9 @@ Wake-up
 win and target are set before en rises and must hold until done. A wake-up runs as follows.
 
 #. en rises. The oscillator starts, and because tx_data is high and tx_drive low until done, the
-   carrier runs during the whole search while the loop stays clamped. Low-threshold gate
-   capacitors and a small MIM are switched onto the tank while the driver is quiet, so the search
-   sees the carrier that the driving transmitter will have. The prescaler starts with the oscillator.
+   carrier runs during the whole search while the loop stays clamped. The driver's buffer runs
+   from en on and loads the tank alike whether the driver is keyed or quiet, so the search sees
+   the carrier that the keyed transmitter will send. The prescaler starts with the oscillator.
 #. pesca_cal leaves reset through its synchroniser and raises busy. Both stored counts are
    cleared and the search starts at code 32.
 #. Each of the six steps tests one bit, from bit 5 down to bit 0. It waits two reference cycles for
@@ -690,7 +726,7 @@ the transistor transmitter (the closed_loop row).
 Curves
 ------
 
-Both curves come from the run folders of the CI run of 2026-12-24 on commit 03d8944, the run of
+Both curves come from the run folders of the CI run of 2026-12-25 on commit 3a799a9, the run of
 the table above.
 
 .. figure:: pesca_tuning.png
@@ -700,18 +736,19 @@ the table above.
    model, omega^2 = 1/(L C) - (R/L)^2 with C the capacitance at code 0 plus that of every set bit,
    from the parameters that the calibration bench fitted at tt in the same run (L = 5.2 nH,
    R = 17.38 ohm). The line passes through the tt points at codes 0 and 2^k, which the fit uses,
-   lies within 0.09 % of the transistors at codes 21 and 42 (model_agreement) and 0.22 % above
-   them at code 63 (2.2853 GHz against 2.2801 GHz).
+   lies within 0.08 % of the transistors at codes 21 and 42 (model_agreement) and 0.19 % above
+   them at code 63 (2.2760 GHz against 2.2716 GHz).
 
 .. figure:: pesca_keying.png
 
-   Loop current of the keying bench at tt and code 63. The bench raises en at 20 ns, done rises
-   60 ns later from a kit buffer and raises drive, data falls at 520 ns and rises again at
-   1020 ns, and en falls at 1520 ns. The dashed and dotted lines mark the edges of en, data and
-   drive at half the supply. The loop stays quiet while the oscillator runs from en to done, and
-   the lower panels show the loop's rise at done and its fall after the first data edge. That run
-   printed a tank rise of 3.96 ns after enable, a loop rise of 5.51 ns at done and 5.91 ns after
-   data, falls of 0.59 ns after data and 0.70 ns after enable, and an on/off ratio of 34.74 dB.
+   Loop current of the keying bench at tt. The bench raises en at 20 ns and drives the code as the
+   logic does: 0 until START at 82.5 ns, 32, and 63 when done rises at 160 ns from a kit buffer and
+   raises drive. Data falls at 520 ns and rises again at 1020 ns, and en falls at 1520 ns. The
+   dashed and dotted lines mark the edges of en, data and drive at half the supply. The loop stays
+   quiet while the oscillator runs from en to done, and the lower panels show the loop's rise at
+   done and its fall after the first data edge. That run printed a tank rise of 3.64 ns after
+   enable, a loop rise of 8.97 ns at done and 7.97 ns after data, falls of 0.54 ns after data and
+   0.70 ns after enable, and an on/off ratio of 36.44 dB.
 
 Both curves are drawn by tools/plot_curves.py (``make plots``, with TUNING_TT, TUNING_SLOW,
 TUNING_FAST, MODEL_TT and KEYING_TT naming the run folders and the parameter file).
@@ -721,11 +758,11 @@ Layout
 
 .. figure:: pesca_osc_core.png
 
-   Oscillator core, 9708 um2.
+   Oscillator core, 10462 um2.
 
 .. figure:: pesca_cap_bank.png
 
-   Capacitor bank, 12677 um2.
+   Capacitor bank, 12635 um2.
 
 The layout pictures are drawn by layout/plot.py (``make plots``) from the GDS that ``make layout``
 builds.

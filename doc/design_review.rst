@@ -355,11 +355,9 @@ on commit 03d8944, or from scratch decks of the trim bench's runs (Design failur
        about 3 kohm, switched off with en. They are back within 2.4 mV of vmid when the first
        window opens (wake_offset at slow).
      - oxide (tuning, fast), wake_offset, and the crossings
-     - Open. The off switches of the bank stay at or under 1.76 V at every crossing, but at
-       code 63 every switch is on with its gate at vdd and the carrier's ripple takes its channel
-       below vss: oxide reads 1.9982 V at fast (CI), and at ff_cold_high_passives the driver reads
-       2.008 V at code 0 and the bank 2.008 V at code 63. Listed in signoff/pending with its
-       figures.
+     - Met. An on switch's gate is now driven from vhigh, a few tens of mV under vdd while
+       enabled, because the carrier's ripple takes its channel below vss (Design failures, oxide of
+       the on switches). oxide reads 1.9471 V at fast (CI) and at most 1.9565 V at the crossings.
    * - R29
      - on_off has 0.4 dB of margin at slow and code 63; loop current rings down through a series
        circuit of about 25 ohm.
@@ -410,8 +408,8 @@ on commit 03d8944, or from scratch decks of the trim bench's runs (Design failur
        (Design failures). The loop's fixed MIM went from 23.5 to 22.9 um to keep the loop on the
        carrier at the codes that calibration now finds.
      - search_offset and carrier_on_transistors (trim)
-     - Met: the quiet carrier lies within 0.05 % of the driving one at the found code at the
-       three corners (trim, CI).
+     - Replaced: the compensation held at the three corners but not at the crossings (R39), and
+       the driver's buffer took its place.
    * - R37
      - CI is at its limits, 146 to 162 CPU minutes and 28 to 32 min.
      - serious
@@ -422,8 +420,9 @@ on commit 03d8944, or from scratch decks of the trim bench's runs (Design failur
        and the calibration benches is not built: signoff gives each bench's figures under its own
        name, benches share no results, and both names are locked rows.
      - the CPU minutes of every clean-clone run (CI time)
-     - Met: 22 min 26 s of wall time and 121 CPU minutes on 8 cores (CI). The shared record
-       stands in signoff/pending as shared_record.
+     - Met: 22 min 26 s of wall time and 121 CPU minutes on 8 cores (CI of 03d8944). The
+       shared record is not built, because which bench a locked row names is the lock's choice,
+       and the CI meets its time without it.
    * - R38
      - With the loop quiet until done, rise_enable read on the loop would read the whole search.
      - serious
@@ -431,3 +430,108 @@ on commit 03d8944, or from scratch decks of the trim bench's runs (Design failur
        done, and the keying bench drives done from a kit buffer 60 ns after en.
      - rise_enable and rise_done (keying)
      - Met: rise_done 8.8 ns at slow and code 63, 8.0 ns at code 18 (single-bench keying runs).
+
+Review of the quiet search and of revision 4
+--------------------------------------------
+
+The quiet search, the gate resistance, the oxide bias and the keying margin landed with every locked
+row met at the three corners. One fresh reviewer read the landed netlists, benches, logic and
+configurations and ran short decks on the extracted core and bank, including two of the crossings
+(R39 to R43), and one fresh reviewer read revision 4 of the architecture by hand calculation
+(R44 to R48). R42 and R46 belong to the FSK mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R39
+     - The quiet search's switched compensation fits a passive capacitance to an offset that
+       follows the device corner. At ff, 1.98 V, 0 C with high passives the trim bench read
+       search_offset 0.2286 %, and at ss, 1.62 V, 0 C with low passives 0.1222 %.
+     - serious
+     - A buffer between the tank and the driver's coupled gates runs from enable on, so the tank
+       sees the same load whether the driver is keyed or quiet, and the varactors and the switched
+       MIM are gone. A 2 kohm resistor feeds the driver's gate line from the mirror's diode, because
+       the driver's tail ripple reached the oscillator's tail through it (Design failures, quiet
+       search offset through the mirror's diode).
+     - search_offset at the three corners, search_offset_mismatch at slow, the trim bench at the
+       five crossings
+     - Met: search_offset 0.0087, 0.0116 and 0.0038 % at tt, slow and fast, at most 0.0115 % over three samples at slow (CI), and at most 0.0197 % at the five crossings (Crossings).
+   * - R40
+     - The model was fitted from records with the driver driving, while the search runs quiet.
+     - moderate
+     - The model's search reads the quiet carrier, f (1 + q0 + q1 code), and its error is read at
+       the driving carrier. The calibration bench fits q0 and q1 from quiet records of codes 16 and
+       32 at each corner and mismatch sample (Real-number model).
+     - carrier_error and carrier_error_mismatch
+     - Met: carrier_error 0.0213, 0.0638 and 0.0321 %, and at most 0.1164 % over five samples at each corner (CI). The fitted quiet offset is about -0.01 % at tt.
+   * - R41
+     - The keying bench held code 63 from enable, while the logic holds code 0 until START. At
+       slow and code 0 the off middle nodes of bit 5 fell to -0.69 V after enable, and the tank
+       reached 90 % at 24.3 ns.
+     - moderate
+     - vmid is held at vdd while disabled (its divider is switched at its foot), so the enable step
+       brings the off middle nodes down to about vmid rather than below vss. The keying and wake
+       benches drive the code as the logic does.
+     - rise_enable, wake_offset and the new wake_junction row
+     - Met: rise_enable 3.64, 6.35 and 3.08 ns at code 0, wake_offset at most 0.26 mV, and the lowest off middle node 0.72 V at slow (CI).
+   * - R42
+     - FSK with a deviation of 3 codes leaves the band at slow.
+     - serious
+     - A deviation of at most 2 codes and a band row for both tones.
+     - the FSK band row
+     - Open: the FSK mode is not built (signoff/pending, fsk_mode).
+   * - R43
+     - The planted bank fault stopped the calibration bench on an unsettled envelope, which signoff
+       counts as no catch.
+     - minor
+     - The bench prints every figure before it judges the keyed run, and the keyed envelope's
+       spread is the project row keyed_settle. A second bank fault, bit 5's switch row driven from
+       bit 4's driver, is planted beside it.
+     - the faults bank_bit4_inverter and bank_bit5_row
+     - Met: both bank faults are caught. bank_bit4_inverter moves carrier_error at tt to 1.35 % (0.32 % at slow, single-bench runs on a patched copy of 3a799a9), and the CI run's fault check caught both, with bank_bit5_row also failing carrier_error.
+   * - R44
+     - A reset code of 63 would break rise_enable, because the current-limited oscillator settles
+       9 to 14 % lower at code 63 than at code 32.
+     - serious
+     - The reset code stays 0. rise_enable is read against the level of the code held from reset,
+       before START at its earliest phase, and wake_offset is read when the first window opens, for
+       a cold wake-up and for a warm code (18) with most bits clear.
+     - rise_enable and wake_offset
+     - Met: the reset code is 0, and the keying bench reads rise_enable against code 0's level before START (CI).
+   * - R45
+     - A buffer lighter than the driving driver moves the band up by 1.2 to 1.8 % and breaks
+       tuning_bottom at fast and at ss, 1.62 V, 0 C with low passives.
+     - serious
+     - 11.5 x 1 um of nfet_01v8 gate capacitance per side on the tank, sized at the crossings so
+       that the top at ff, 1.62 V, 70 C with high passives and the bottom at ss, 1.62 V, 0 C with
+       low passives keep about the same margin.
+     - tuning_top and tuning_bottom at the three corners and at the five crossings
+     - Met: the band is 2.5966 to 2.2716 GHz at tt, 2.5800 to 2.1747 at slow and 2.5839 to 2.3327 at fast (CI), and the crossings keep 0.67 % at the bottom and 0.60 % at the top (Crossings).
+   * - R46
+     - An FSK bench at the calibrated code toggles too few units to fail.
+     - moderate
+     - Step the FSK bench across the top carry at slow and fast.
+     - the FSK settling and dip rows
+     - Open: the FSK mode is not built.
+   * - R47
+     - A buffer that swings with the supply drives the driver's gates rail to rail at fast.
+     - moderate
+     - The buffer's swing is its 2.4 mA tail from the mirror into 300 ohm poly loads, 0.31 to
+       0.33 V a side at every corner. The driver's oxide was traced device by device at fast and at
+       ff, 1.98 V, 0 C with high passives.
+     - the driver's oxide figure of the tuning bench
+     - Met: the driver's branches see at most 1.35 V at fast and 1.49 V at the crossing, and the driver's largest oxide is 1.9962 V on an on loop switch before vhigh (traced in scratch decks) and 1.947 V after it (oxide, CI), against today's 2.008 V.
+   * - R48
+     - The new records would take CI from about 116 to 200 CPU minutes.
+     - moderate
+     - The trim bench's mismatch samples stop the driving record at the carrier window, the
+       calibration bench adds two 18 ns quiet records, and the keying bench keeps its 1.6 us.
+     - the CPU minutes of the clean-clone run (CI time)
+     - Met: 25 min 54 s of wall time and 154 CPU minutes on 8 cores for the run of 3a799a9 (CI time).

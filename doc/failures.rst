@@ -508,3 +508,12 @@ traced. The divider's 0.28 mA more while enabled costs about 0.5 mW at tt.
 
 The earlier wake bench also judged the nodes at 190 ns, while the logic opens its first window two
 reference cycles after START, 125 to 156 ns after en, so the bench now reads them at 125 ns.
+
+Planted bank fault shorted to vhigh
+-----------------------------------
+
+The first drawing of vhigh put the via2 of each b inverter's stack 0.8 um left of its source strip.
+The planted fault of bank bit 4 runs inverter a's riser up to the gate wire, past that via, and in
+the CI run of 6500700 the two touched, so the faulty bank no longer matched its own patched
+schematic and the fault's build failed. The via2 now sits 0.45 um from the strip, and the patched
+bank passes DRC and LVS.

@@ -169,7 +169,8 @@ carrier, less one, and q_0 and q_1 are the line through the two. Both codes alre
 records in the fit, so each offset is read between two transistor records of the same code and
 never against the model's own error.
 
-With today's compensation the offset is not one line over the whole band:
+With the quiet search's switched compensation, before the driver's buffer, the offset was not one
+line over the whole band:
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +198,15 @@ With today's compensation the offset is not one line over the whole band:
 
 Codes 16 and 32 come from the single-bench calibration runs of 2026-12-25 on commit ca00d6d, and
 codes 0 and 63 from the bench's own records run again outside signoff on the same netlists with
-signoff's ngspice settings, which repeat code 16 of those runs exactly. The trim bench finds codes
+signoff's ngspice settings, which repeat code 16 of those runs exactly. The trim bench then found codes
 28, 18 and 35 at tt, slow and fast (CI run of 2026-12-24 on commit 03d8944), between 16 and 32 or
 just above, so the line is drawn through codes 16 and 32, which bracket them. Away from those codes
 it is off by up to about 0.035 % (code 63 at tt and fast), which moves only decisions far from the
-target. A constant offset would not follow the slope between codes 16 and 32 at tt and fast. When
-the offset is small and flat, as it should be once the tank no longer sees the driver's state, q_1
-comes out near 0 and the same fit reduces to a constant offset.
+target. A constant offset would not follow the slope between codes 16 and 32 at tt and fast. With
+the driver's buffer the tank no longer sees the driver's state, and the offset is small and flat:
+the CI run of 2026-12-25 on commit 3a799a9 read -0.0102 and -0.0085 % at codes 16 and 32 at tt,
+-0.0117 and -0.0107 % at slow, and -0.0033 and -0.0042 % at fast, so q_1 comes out near 0 and the
+same fit reduces to nearly a constant offset.
 
 The two records add about 15 s to a single-bench run that takes about 110 s at tt (7 to 8 s each,
 in the single-bench runs below), and they run in every mismatch sample too, because
