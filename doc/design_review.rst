@@ -527,7 +527,7 @@ configurations and ran short decks on the extracted core and bank, including two
        0.33 V a side at every corner. The driver's oxide was traced device by device at fast and at
        ff, 1.98 V, 0 C with high passives.
      - the driver's oxide figure of the tuning bench
-     - Met: the driver's branches see at most 1.35 V at fast and 1.49 V at the crossing, and the driver's largest oxide is 1.9962 V on an on loop switch before vhigh (traced in scratch decks) and 1.947 V after it (oxide, CI), against today's 2.008 V.
+     - Met: the driver's branches see at most 1.35 V at fast and 1.49 V at the crossing, and the driver's largest oxide is 1.9962 V on an on loop switch before vhigh (traced in scratch decks) and after it 1.947 V at fast (tuning, CI) and 1.9515 V at the crossing (Crossings), against today's 2.008 V.
    * - R48
      - The new records would take CI from about 116 to 200 CPU minutes.
      - moderate
