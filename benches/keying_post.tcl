@@ -70,9 +70,9 @@ try {
     }
 
     # bank code, held from reset until START and stepped to the found code at done
-    # The bits of the upper code drive the loop switches' gates as well, which slows their
-    # edges to several ns, so each edge is taken at mid-swing and counts as START or done
-    # within 10 ns of the first code edge or of done.
+    # Each code edge is taken at mid-swing and counts as START or done when it lies within
+    # 10 ns of the first code edge or of done, so that the bits' own edge delays never
+    # split one code step into two.
     set code_edges {}
     foreach bit $bits {
         foreach sense {rise fall} {

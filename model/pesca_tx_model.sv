@@ -243,8 +243,8 @@ module pesca_tx_model (
         return $sqrt(omega_squared) / (2.0 * PI);
     endfunction
 
-    // The driver loads the tank differently when quiet, so the search sees a carrier
-    // offset from the one that is sent, by a fraction that is linear in the code.
+    // The search runs with the driver quiet, so it sees a carrier offset from the one
+    // that is sent, by a fraction that is linear in the code and fitted per corner.
     function automatic real quiet_carrier_at(logic [BITS-1:0] value);
         return carrier_at(value) * (1.0 + quiet_offset + quiet_offset_slope * value);
     endfunction
